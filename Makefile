@@ -1,0 +1,52 @@
+# acabridge build, runs and tests
+
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/acabridge.toml
+TYPICAL := tt_1p20V_27C
+
+COSIM := build/cosim/sar_logic_cosim.so
+RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+
+.PHONY: all venv cosim tables sim test pytest signoff clean
+
+all: cosim
+
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+	touch $@
+
+# Verilator library for d_cosim
+# Verilator options must follow "--", or ngspice parses them as its own.
+# --x-initial-edge applies a reset that is low from time zero at once,
+# because Verilator starts every flop at 0 and would wait for a clock edge.
+COSIM_FLAGS := --top-module sar_logic_cosim --x-initial-edge
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- $(COSIM_FLAGS) $(addprefix ../../,$(RTL))
+	mv build/cosim/.so $@
+
+tables:
+	python3 scripts/tables.py --out tables
+
+# whole circuit at typical, the eight codes of the input set
+sim: venv cosim
+	signoff sim $(CONFIG) adc --corner $(TYPICAL)
+
+pytest: venv cosim
+	python3 -m pytest -q tests
+
+signoff: venv cosim
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+"""Post-processing of bench runs: reads the deck's log in $SIGNOFF_DIR and prints the figures.
+
+    python3 -m acabridge.post adc|steps|decision|sampling [LOG]
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+
+
+def steps(values):
+    names = ["v_code0", "v_code255"] + [f"v_code{k + offset}" for k in measure.BOUNDARIES for offset in (0, 1)]
+    found = dict(zip(names, measure.need(values, names)))
+    boundaries = {k: (found[f"v_code{k}"], found[f"v_code{k + 1}"]) for k in measure.BOUNDARIES}
+    error, signed = measure.step_error(found["v_code0"], found["v_code255"], boundaries)
+    lines = [f"step_error_lsb = {error:.6g}"]
+    lines += [f"step_{k + 1}_lsb = {step:.6g}" for k, step in sorted(signed.items())]
+    return lines
+
+
+def decision(values):
+    times = measure.need(values, ["decision_pos_ns", "decision_neg_ns"])
+    return [f"decision_ns = {measure.worst_decision(times):.6g}"]
+
+
+def sampling(values):
+    count = sum(1 for name in values if name.startswith("tau_ps_"))
+    taus = measure.need(values, [f"tau_ps_{index}" for index in range(count)])
+    spread, least, most = measure.time_constant_spread(taus)
+    return [f"tau_spread_ps = {spread:.6g}", f"tau_min_ps = {least:.6g}", f"tau_max_ps = {most:.6g}"]
+
+
+def adc(values):
+    conversions = len(measure.IDEAL_CODES)
+    codes = [int(round(code)) for code in measure.need(values, [f"code_{index}" for index in range(conversions)])]
+    error, offset = measure.code_error(codes)
+    off = sum(code != ideal for code, ideal in zip(codes, measure.IDEAL_CODES))
+    lines = [f"code_error_lsb = {error:.6g}", f"code_offset_lsb = {offset:.6g}", f"codes_off_ideal = {off}"]
+    lines += [f"raw_code_{index} = {code}" for index, code in enumerate(codes)]
+
+    voltages = [measure.need(values, [f"vtop_{8 * index + step}" for step in range(8)]) for index in range(conversions)]
+    weights = measure.bit_weights(codes, voltages)
+    lines.append(f"bit_weight_error_pct = {measure.weight_error_pct(weights):.6g}")
+    lsb = sum(weights) / 255
+    lines += [f"bit_{bit}_weight_lsb = {weight / lsb:.6g}" for bit, weight in enumerate(weights)]
+
+    vdd, vrefp, vrefn = measure.need(values, ["level_vdd", "level_vrefp", "level_vrefn"])
+    currents = measure.need(values, ["iavg_vdd", "iavg_tg", "iavg_vrefp", "iavg_vrefn"])
+    shares = [measure.power_uw([(volts, current)]) for volts, current in zip((vdd, vdd, vrefp, vrefn), currents)]
+    # a reference that sinks current burns power in its own buffer, so every share counts by its size
+    lines.append(f"power_uw = {sum(abs(share) for share in shares):.6g}")
+    lines += [f"{name}_power_uw = {share:.6g}" for name, share in zip(("supply", "tg_buffer", "vrefp", "vrefn"), shares)]
+
+    gaps = measure.need(values, [f"gap_ns_{index}" for index in range(conversions)])
+    lines.append(f"release_gap_ns = {min(gaps):.6g}")
+    peak = max(measure.need(values, ["mid_p_peak_v", "mid_n_peak_v"]))
+    lines += [f"mid_peak_v = {peak:.6g}", f"mid_margin_v = {vdd + 0.2 - peak:.6g}"]
+    return lines
+
+
+FIGURES = {"adc": adc, "steps": steps, "decision": decision, "sampling": sampling}
+
+
+def main(argv):
+    if not argv or argv[0] not in FIGURES:
+        print(f"usage: python3 -m acabridge.post {{{'|'.join(FIGURES)}}} [LOG]", file=sys.stderr)
+        return 2
+    if len(argv) > 1:
+        log = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("no log: give its path or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = FIGURES[argv[0]](measure.read_values(log.read_text()))
+    except (OSError, measure.MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,121 @@
+Design notes
+============
+
+Each entry is a failure met while the first-cut converter was built, with its cause and the fix. Figures
+come from the schematic (cells with estimated wire loads) unless an entry says otherwise.
+
+Logic outputs above bit 31 came back wrong
+------------------------------------------
+
+The first cosim wrapper carried the 48 logic outputs in one vector. In ngspice the P-side driver gates
+came back as copies of bits 15 to 0. The d_cosim Verilator shim reads output bit i as ``1 << i`` on an
+``int``, which wraps from bit 31 up. The wrapper now has two 24-bit output vectors. Verilator orders
+ports by storage width and keeps declaration order within a width, so the deck still lists one run of
+48 nodes.
+
+Reset state arrived only at the first clock edge
+------------------------------------------------
+
+Verilator starts every flop at 0 and sees no reset edge when ``rst_n`` is low from time zero, so the
+switch gates sat at 0 (every driver on vrefp, TGs and reset switches on) until the first falling edge.
+The library is built with ``--x-initial-edge``, which gives the reset state from the start. d_cosim
+still holds every output at 0 for about 0.15 ns, while the supply is still at 0 V.
+
+Verilator options were taken by ngspice
+---------------------------------------
+
+``ngspice vlnggen -Wno-fatal`` was read by ngspice as its own options, and Verilator never got the
+flag. The Makefile now puts every Verilator option after ``--``.
+
+Preamp gain under budget at the slow corner
+-------------------------------------------
+
+With 30 um rppd loads the preamp gave 3.86 V/V at 1.08 V, slow, -40 C, under the 4 V/V budget,
+because the resistor-fed bias gives the tail only 56 uA there. The loads were lengthened to 40 um,
+which gives 5.66 V/V and 655 MHz.
+
+Comparator offset close to the stretch limit
+--------------------------------------------
+
+The first cut (12 um preamp pair, 4 um StrongARM pair) had offset sigma of 3.2 to 3.7 mV over the
+corners. Turning mismatch off group by group showed the preamp pair and the StrongARM pair as the two
+largest shares. A 24 um preamp pair and an 8 um StrongARM pair bring it to 2.2 to 2.9 mV. A longer
+StrongARM pair only moved the offset to the latch devices, and longer loads lowered the StrongARM
+input common mode and made it worse.
+
+SR latch threshold near the losing StrongARM output
+---------------------------------------------------
+
+With equal inverters in front of the SR latch, their threshold at the slow corner was 0.53 V, and the
+losing StrongARM output dips to 0.54 V for a 25 uV input, so the wrong side's set signal rose to
+0.08 V. A 0.5 um PMOS in those inverters moves the threshold to 0.51 V and the glitch to 0.03 V, at
+0.04 ns of decision time.
+
+Offset bisection stuck at its range end
+---------------------------------------
+
+The first offset deck compared ``v(comp)[...] > v(vdd)[0] / 2`` in one ``let``. ngspice read it as a
+scaled value, not a comparison, so every step decided the same way and the offset read -51.19 mV. The
+level and the threshold are now separate vectors compared in the ``if``.
+
+TG dead zone at mid-scale
+-------------------------
+
+At 1.08 V, slow, -40 C both devices of a TG at L 0.13 um are near threshold at mid-scale, and the
+pair conducts only about 5.5 uS/um at 0.55 V, so a spread of 120 ps would have needed about 60 um of
+each device per unit. A longer NMOS has a lower threshold (reverse short-channel effect, 9.2 against
+1.7 uA/um at 0.5 V in the gm/ID table), and L 0.18 um gives the PMOS the most conductance per gate
+charge. A first cut at L 0.5/0.18 um gave a spread of 164 ps. Doubling the widths at L 0.5 um made the
+ends slower through channel charge. The TG is now 12 um at L 0.36 um and 17 um at L 0.18 um per unit,
+with a spread of 104 ps.
+
+The first time-constant measure took the 63 % and 86 % points of the bottom node, which read only the
+tail pole. The bench now takes the first moment of the bit-7 capacitor voltage after a 10 mV step, so
+the TG and the reset switch are seen together.
+
+Single-unit bit slew-limited
+----------------------------
+
+With 0.3 um of driver NMOS per unit, bit 4 (one unit, which sees nearly its whole capacitor plus the
+TG drain) was slew-limited and 0.053 LSB off 4 ns after its edge. The driver is now 0.6 um PMOS and
+0.5 um NMOS per unit, which leaves 0.0006 LSB.
+
+Driver crowbar through plain gate buffers
+-----------------------------------------
+
+The first whole-circuit run used plain buffers on both driver gates. The larger PMOS gate made
+p_on_n slower, so when a bit cleared, n_on rose past vdd/2 before p_on_n did, for 0.29 to 0.43 ns in
+all over a run. Skewing only the output stage of the buffers left 20 to 36 ps between a unit driver's
+gates. The buffer's first stage now follows its output stage crosswise, with its slow-side device
+lengthened by the skew ratio. The p_on_n buffers rise fast and fall slow, the n_on buffers the
+opposite, and the gates of a unit driver are at least 63 ps apart.
+
+Break-before-make short at the fast corner
+------------------------------------------
+
+With one shared buffer pair driving all ten TGs (about 0.65 pF per signal), the whole-circuit run
+gave a release gap of 85 ps at 1.32 V, fast, 105 C, against the 100 ps of the architecture's budget. Each TG now has its own
+gate buffer, sized with its units, behind one shared stage.
+
+Top plate leaking through the off reset switch
+----------------------------------------------
+
+A top plate sits up to 0.35 V above vcm_top on the MSB trial. With the top switch at L 0.13 um, DIBL
+let the off switch drain 0.024 LSB in 40 ns at 1.32 V, fast, 105 C. The top switches are now 15 um at
+L 0.26 um (about 470 ohm on at the slow corner), which halves the drift. The mid switches stay at
+4 um and L 0.13 um, because their leakage reaches the top plate divided by 16 and the compensation
+capacitor is sized for them.
+
+Top plate coupled to the slow preamp load node
+----------------------------------------------
+
+The CDAC benches first loaded the top plates with a stand-in input pair. With the real comparator as
+the load, the settling error 4 ns after a bit-7 edge was 0.76 LSB at 1.08 V, slow, -40 C, against the
+0.1 LSB of the architecture's budget, and the error of every bit was about 0.6 % of its step. A large residue drives the on
+device of the preamp pair into triode (its input sits up to 0.3 V above a 1.08 V supply's output
+level), and its whole gate capacitance (about 110 fF for the 24 um x 0.5 um pair) then ties the top
+plate to the drain node, which settles through the 11.4 kohm load in about 1.3 ns. A capacitor on the
+bias node did not help, and a PMOS clamp on the outputs cut the gain at the fast corner to 2.6 V/V.
+The pair is now 16 um x 0.26 um and the loads 34 um long, which gives a settling error of 0.056 LSB
+at worst (fast corner), a gain of 4.1 to 4.8 V/V, and an offset sigma of 3.8 to 4.0 mV, just inside the
+stretch row.
