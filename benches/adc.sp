@@ -1,6 +1,7 @@
 acabridge whole converter, supply ramp, reset and the input set, one conversion each
 
 .include $ROOT/cells/comparator.spice
+.include $ROOT/cells/dac_core.spice
 .include $ROOT/cells/adc_core.spice
 
 * input set, differential, in volts
@@ -95,12 +96,12 @@ xcore vinp vinn vrefp vrefn clk comp
 .control
 save v(vdd) v(vrefp_source_node) v(vrefn_source_node) v(xcore.top_p) v(xcore.top_n) v(xcore.mid_p) v(xcore.mid_n)
 save v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-save v(xcore.pg_p7) v(xcore.ng_p7) v(xcore.pg_p6) v(xcore.ng_p6) v(xcore.pg_p5) v(xcore.ng_p5) v(xcore.pg_p4) v(xcore.ng_p4) v(xcore.pg_p3) v(xcore.ng_p3) v(xcore.pg_p2) v(xcore.ng_p2)
-save v(xcore.pg_p1) v(xcore.ng_p1) v(xcore.pg_p0) v(xcore.ng_p0) v(xcore.pg_pt) v(xcore.ng_pt) v(xcore.pg_n7) v(xcore.ng_n7) v(xcore.pg_n6) v(xcore.ng_n6) v(xcore.pg_n5) v(xcore.ng_n5)
-save v(xcore.pg_n4) v(xcore.ng_n4) v(xcore.pg_n3) v(xcore.ng_n3) v(xcore.pg_n2) v(xcore.ng_n2) v(xcore.pg_n1) v(xcore.ng_n1) v(xcore.pg_n0) v(xcore.ng_n0) v(xcore.pg_nt) v(xcore.ng_nt)
-save v(xcore.tg_gate_p7) v(xcore.tg_gate_b_p7) v(xcore.tg_gate_p6) v(xcore.tg_gate_b_p6) v(xcore.tg_gate_p5) v(xcore.tg_gate_b_p5) v(xcore.tg_gate_p4) v(xcore.tg_gate_b_p4) v(xcore.tg_gate_pt) v(xcore.tg_gate_b_pt)
-save v(xcore.tg_gate_n7) v(xcore.tg_gate_b_n7) v(xcore.tg_gate_n6) v(xcore.tg_gate_b_n6) v(xcore.tg_gate_n5) v(xcore.tg_gate_b_n5) v(xcore.tg_gate_n4) v(xcore.tg_gate_b_n4) v(xcore.tg_gate_nt) v(xcore.tg_gate_b_nt)
-save v(xcore.switch_on_n)
+save v(xcore.xarray.pg_p7) v(xcore.xarray.ng_p7) v(xcore.xarray.pg_p6) v(xcore.xarray.ng_p6) v(xcore.xarray.pg_p5) v(xcore.xarray.ng_p5) v(xcore.xarray.pg_p4) v(xcore.xarray.ng_p4) v(xcore.xarray.pg_p3) v(xcore.xarray.ng_p3) v(xcore.xarray.pg_p2) v(xcore.xarray.ng_p2)
+save v(xcore.xarray.pg_p1) v(xcore.xarray.ng_p1) v(xcore.xarray.pg_p0) v(xcore.xarray.ng_p0) v(xcore.xarray.pg_pt) v(xcore.xarray.ng_pt) v(xcore.xarray.pg_n7) v(xcore.xarray.ng_n7) v(xcore.xarray.pg_n6) v(xcore.xarray.ng_n6) v(xcore.xarray.pg_n5) v(xcore.xarray.ng_n5)
+save v(xcore.xarray.pg_n4) v(xcore.xarray.ng_n4) v(xcore.xarray.pg_n3) v(xcore.xarray.ng_n3) v(xcore.xarray.pg_n2) v(xcore.xarray.ng_n2) v(xcore.xarray.pg_n1) v(xcore.xarray.ng_n1) v(xcore.xarray.pg_n0) v(xcore.xarray.ng_n0) v(xcore.xarray.pg_nt) v(xcore.xarray.ng_nt)
+save v(xcore.xarray.tg_gate_p7) v(xcore.xarray.tg_gate_b_p7) v(xcore.xarray.tg_gate_p6) v(xcore.xarray.tg_gate_b_p6) v(xcore.xarray.tg_gate_p5) v(xcore.xarray.tg_gate_b_p5) v(xcore.xarray.tg_gate_p4) v(xcore.xarray.tg_gate_b_p4) v(xcore.xarray.tg_gate_pt) v(xcore.xarray.tg_gate_b_pt)
+save v(xcore.xarray.tg_gate_n7) v(xcore.xarray.tg_gate_b_n7) v(xcore.xarray.tg_gate_n6) v(xcore.xarray.tg_gate_b_n6) v(xcore.xarray.tg_gate_n5) v(xcore.xarray.tg_gate_b_n5) v(xcore.xarray.tg_gate_n4) v(xcore.xarray.tg_gate_b_n4) v(xcore.xarray.tg_gate_nt) v(xcore.xarray.tg_gate_b_nt)
+save v(xcore.xarray.switch_on_n)
 save i(vsupply) i(vsupply_tg) i(vrefp_source) i(vrefn_source)
 tran 50p 1010n
 
@@ -152,24 +153,24 @@ echo "mid_n_peak_v = $&mid_n_peak"
 
 * driver gates: no driver may have its PMOS and NMOS on together
 let short = 0*time
-let short = short + ((v(xcore.pg_p7) lt vth) and (v(xcore.ng_p7) gt vth))
-let short = short + ((v(xcore.pg_p6) lt vth) and (v(xcore.ng_p6) gt vth))
-let short = short + ((v(xcore.pg_p5) lt vth) and (v(xcore.ng_p5) gt vth))
-let short = short + ((v(xcore.pg_p4) lt vth) and (v(xcore.ng_p4) gt vth))
-let short = short + ((v(xcore.pg_p3) lt vth) and (v(xcore.ng_p3) gt vth))
-let short = short + ((v(xcore.pg_p2) lt vth) and (v(xcore.ng_p2) gt vth))
-let short = short + ((v(xcore.pg_p1) lt vth) and (v(xcore.ng_p1) gt vth))
-let short = short + ((v(xcore.pg_p0) lt vth) and (v(xcore.ng_p0) gt vth))
-let short = short + ((v(xcore.pg_pt) lt vth) and (v(xcore.ng_pt) gt vth))
-let short = short + ((v(xcore.pg_n7) lt vth) and (v(xcore.ng_n7) gt vth))
-let short = short + ((v(xcore.pg_n6) lt vth) and (v(xcore.ng_n6) gt vth))
-let short = short + ((v(xcore.pg_n5) lt vth) and (v(xcore.ng_n5) gt vth))
-let short = short + ((v(xcore.pg_n4) lt vth) and (v(xcore.ng_n4) gt vth))
-let short = short + ((v(xcore.pg_n3) lt vth) and (v(xcore.ng_n3) gt vth))
-let short = short + ((v(xcore.pg_n2) lt vth) and (v(xcore.ng_n2) gt vth))
-let short = short + ((v(xcore.pg_n1) lt vth) and (v(xcore.ng_n1) gt vth))
-let short = short + ((v(xcore.pg_n0) lt vth) and (v(xcore.ng_n0) gt vth))
-let short = short + ((v(xcore.pg_nt) lt vth) and (v(xcore.ng_nt) gt vth))
+let short = short + ((v(xcore.xarray.pg_p7) lt vth) and (v(xcore.xarray.ng_p7) gt vth))
+let short = short + ((v(xcore.xarray.pg_p6) lt vth) and (v(xcore.xarray.ng_p6) gt vth))
+let short = short + ((v(xcore.xarray.pg_p5) lt vth) and (v(xcore.xarray.ng_p5) gt vth))
+let short = short + ((v(xcore.xarray.pg_p4) lt vth) and (v(xcore.xarray.ng_p4) gt vth))
+let short = short + ((v(xcore.xarray.pg_p3) lt vth) and (v(xcore.xarray.ng_p3) gt vth))
+let short = short + ((v(xcore.xarray.pg_p2) lt vth) and (v(xcore.xarray.ng_p2) gt vth))
+let short = short + ((v(xcore.xarray.pg_p1) lt vth) and (v(xcore.xarray.ng_p1) gt vth))
+let short = short + ((v(xcore.xarray.pg_p0) lt vth) and (v(xcore.xarray.ng_p0) gt vth))
+let short = short + ((v(xcore.xarray.pg_pt) lt vth) and (v(xcore.xarray.ng_pt) gt vth))
+let short = short + ((v(xcore.xarray.pg_n7) lt vth) and (v(xcore.xarray.ng_n7) gt vth))
+let short = short + ((v(xcore.xarray.pg_n6) lt vth) and (v(xcore.xarray.ng_n6) gt vth))
+let short = short + ((v(xcore.xarray.pg_n5) lt vth) and (v(xcore.xarray.ng_n5) gt vth))
+let short = short + ((v(xcore.xarray.pg_n4) lt vth) and (v(xcore.xarray.ng_n4) gt vth))
+let short = short + ((v(xcore.xarray.pg_n3) lt vth) and (v(xcore.xarray.ng_n3) gt vth))
+let short = short + ((v(xcore.xarray.pg_n2) lt vth) and (v(xcore.xarray.ng_n2) gt vth))
+let short = short + ((v(xcore.xarray.pg_n1) lt vth) and (v(xcore.xarray.ng_n1) gt vth))
+let short = short + ((v(xcore.xarray.pg_n0) lt vth) and (v(xcore.xarray.ng_n0) gt vth))
+let short = short + ((v(xcore.xarray.pg_nt) lt vth) and (v(xcore.xarray.ng_nt) gt vth))
 let short = short gt 0
 meas tran short_time integ short from=150n to=1010n
 let driver_overlap_ns = short_time*1e9
@@ -177,27 +178,27 @@ echo "driver_overlap_ns = $&driver_overlap_ns"
 
 * MSB and termination drivers released whenever a TG or a reset switch conducts
 let released = 1 + 0*time
-let released = released * ((v(xcore.pg_p7) gt vth) and (v(xcore.ng_p7) lt vth))
-let released = released * ((v(xcore.pg_p6) gt vth) and (v(xcore.ng_p6) lt vth))
-let released = released * ((v(xcore.pg_p5) gt vth) and (v(xcore.ng_p5) lt vth))
-let released = released * ((v(xcore.pg_p4) gt vth) and (v(xcore.ng_p4) lt vth))
-let released = released * ((v(xcore.pg_pt) gt vth) and (v(xcore.ng_pt) lt vth))
-let released = released * ((v(xcore.pg_n7) gt vth) and (v(xcore.ng_n7) lt vth))
-let released = released * ((v(xcore.pg_n6) gt vth) and (v(xcore.ng_n6) lt vth))
-let released = released * ((v(xcore.pg_n5) gt vth) and (v(xcore.ng_n5) lt vth))
-let released = released * ((v(xcore.pg_n4) gt vth) and (v(xcore.ng_n4) lt vth))
-let released = released * ((v(xcore.pg_nt) gt vth) and (v(xcore.ng_nt) lt vth))
-let closed = v(xcore.switch_on_n) lt vth
-let closed = closed or (v(xcore.tg_gate_p7) gt vth) or (v(xcore.tg_gate_b_p7) lt vth)
-let closed = closed or (v(xcore.tg_gate_p6) gt vth) or (v(xcore.tg_gate_b_p6) lt vth)
-let closed = closed or (v(xcore.tg_gate_p5) gt vth) or (v(xcore.tg_gate_b_p5) lt vth)
-let closed = closed or (v(xcore.tg_gate_p4) gt vth) or (v(xcore.tg_gate_b_p4) lt vth)
-let closed = closed or (v(xcore.tg_gate_pt) gt vth) or (v(xcore.tg_gate_b_pt) lt vth)
-let closed = closed or (v(xcore.tg_gate_n7) gt vth) or (v(xcore.tg_gate_b_n7) lt vth)
-let closed = closed or (v(xcore.tg_gate_n6) gt vth) or (v(xcore.tg_gate_b_n6) lt vth)
-let closed = closed or (v(xcore.tg_gate_n5) gt vth) or (v(xcore.tg_gate_b_n5) lt vth)
-let closed = closed or (v(xcore.tg_gate_n4) gt vth) or (v(xcore.tg_gate_b_n4) lt vth)
-let closed = closed or (v(xcore.tg_gate_nt) gt vth) or (v(xcore.tg_gate_b_nt) lt vth)
+let released = released * ((v(xcore.xarray.pg_p7) gt vth) and (v(xcore.xarray.ng_p7) lt vth))
+let released = released * ((v(xcore.xarray.pg_p6) gt vth) and (v(xcore.xarray.ng_p6) lt vth))
+let released = released * ((v(xcore.xarray.pg_p5) gt vth) and (v(xcore.xarray.ng_p5) lt vth))
+let released = released * ((v(xcore.xarray.pg_p4) gt vth) and (v(xcore.xarray.ng_p4) lt vth))
+let released = released * ((v(xcore.xarray.pg_pt) gt vth) and (v(xcore.xarray.ng_pt) lt vth))
+let released = released * ((v(xcore.xarray.pg_n7) gt vth) and (v(xcore.xarray.ng_n7) lt vth))
+let released = released * ((v(xcore.xarray.pg_n6) gt vth) and (v(xcore.xarray.ng_n6) lt vth))
+let released = released * ((v(xcore.xarray.pg_n5) gt vth) and (v(xcore.xarray.ng_n5) lt vth))
+let released = released * ((v(xcore.xarray.pg_n4) gt vth) and (v(xcore.xarray.ng_n4) lt vth))
+let released = released * ((v(xcore.xarray.pg_nt) gt vth) and (v(xcore.xarray.ng_nt) lt vth))
+let closed = v(xcore.xarray.switch_on_n) lt vth
+let closed = closed or (v(xcore.xarray.tg_gate_p7) gt vth) or (v(xcore.xarray.tg_gate_b_p7) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_p6) gt vth) or (v(xcore.xarray.tg_gate_b_p6) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_p5) gt vth) or (v(xcore.xarray.tg_gate_b_p5) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_p4) gt vth) or (v(xcore.xarray.tg_gate_b_p4) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_pt) gt vth) or (v(xcore.xarray.tg_gate_b_pt) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_n7) gt vth) or (v(xcore.xarray.tg_gate_b_n7) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_n6) gt vth) or (v(xcore.xarray.tg_gate_b_n6) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_n5) gt vth) or (v(xcore.xarray.tg_gate_b_n5) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_n4) gt vth) or (v(xcore.xarray.tg_gate_b_n4) lt vth)
+let closed = closed or (v(xcore.xarray.tg_gate_nt) gt vth) or (v(xcore.xarray.tg_gate_b_nt) lt vth)
 let clash = closed and (released lt 0.5)
 meas tran clash_time integ clash from=150n to=1010n
 let drive_while_tracking_ns = clash_time*1e9

@@ -1,6 +1,7 @@
 acabridge sampling time constant of one MSB bit
 
 .include $ROOT/cells/comparator.spice
+.include $ROOT/cells/dac_core.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -8,27 +9,23 @@ vrefp_source refp_source 0 {vrefp}
 rrefp refp_source vrefp 50
 vrefn_source refn_source 0 {vrefn}
 rrefn refn_source vrefn 50
-xvcm vrefp vrefn vcm_top vcm_mid 0 vcm_divider
 
-* array
-xdac top_p top_n mid_p mid_n
-+ bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
-+ bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0
-+ term_p term_n 0 cdac
+* switched capacitor array, as in the converter core
+xarray in_p in_n vrefp vrefn top_p top_n mid_p mid_n
++ pg_in_p7 pg_in_p6 pg_in_p5 pg_in_p4 pg_in_p3 pg_in_p2 pg_in_p1 pg_in_p0
++ ng_in_p7 ng_in_p6 ng_in_p5 ng_in_p4 ng_in_p3 ng_in_p2 ng_in_p1 ng_in_p0
++ pg_in_n7 pg_in_n6 pg_in_n5 pg_in_n4 pg_in_n3 pg_in_n2 pg_in_n1 pg_in_n0
++ ng_in_n7 ng_in_n6 ng_in_n5 ng_in_n4 ng_in_n3 ng_in_n2 ng_in_n1 ng_in_n0
++ pg_in_pt ng_in_pt pg_in_nt ng_in_nt track_in track_n_in reset_in
++ vdd vdd 0 dac_core
 
 * the comparator as the top-plate load, held in precharge
 xcomparator top_n top_p 0 comparator_out comparator_out_n vdd 0 comparator
 
-* top and mid reset
+* top and mid reset gate
 * The reset and TG gates pass two buffers and the driver gates one, so the drivers release first at F0.
 vreset reset_logic 0 dc 0
 rreset reset_logic reset_in 50
-xreset_first reset_in reset_first vdd 0 buffer wn=0.5u wp=1u
-xreset_buffer reset_first top_reset_n vdd 0 buffer wn=0.6u wp=3u
-xswitch_top_p top_p vcm_top top_reset_n vdd 0 top_switch w=15u l=0.26u
-xswitch_top_n top_n vcm_top top_reset_n vdd 0 top_switch w=15u l=0.26u
-xswitch_mid_p mid_p vcm_mid top_reset_n vdd 0 top_switch w=4u l=0.13u
-xswitch_mid_n mid_n vcm_mid top_reset_n vdd 0 top_switch w=4u l=0.13u
 
 * inputs: a 10 mV step at each level from 0.2 V to 1.0 V, 50 mV apart, N mirrored about 0.6 V
 vin_p in_p_source 0 pwl(0 0.1950 12n 0.1950 12.1n 0.2050 18n 0.2050 18.1n 0.2450 30n 0.2450
@@ -58,207 +55,110 @@ vin_n in_n_source 0 pwl(0 1.0050 12n 1.0050 12.1n 0.9950 18n 0.9950 18.1n 0.9550
 + 300.1n 0.1950)
 rin_n in_n_source in_n 100
 
-* sampling switches
+* sampling switch gates
 vtrack track_logic 0 dc {vdd}
 rtrack track_logic track_in 50
-xtrack_first track_in track_first vdd 0 buffer wn=1u wp=2u
 vtrack_n track_n_logic 0 dc 0
 rtrack_n track_n_logic track_n_in 50
-xtrack_n_first track_n_in track_n_first vdd 0 buffer wn=1u wp=2u
 
-xon_p7 track_first on_p7 vdd 0 buffer wn=3.2u wp=6.4u
-xon_b_p7 track_n_first on_b_p7 vdd 0 buffer wn=3.2u wp=6.4u
-xtg_p7 in_p bot_p7 on_p7 on_b_p7 vdd 0 tg_switch units=8
-
-xon_p6 track_first on_p6 vdd 0 buffer wn=1.6u wp=3.2u
-xon_b_p6 track_n_first on_b_p6 vdd 0 buffer wn=1.6u wp=3.2u
-xtg_p6 in_p bot_p6 on_p6 on_b_p6 vdd 0 tg_switch units=4
-
-xon_p5 track_first on_p5 vdd 0 buffer wn=0.8u wp=1.6u
-xon_b_p5 track_n_first on_b_p5 vdd 0 buffer wn=0.8u wp=1.6u
-xtg_p5 in_p bot_p5 on_p5 on_b_p5 vdd 0 tg_switch units=2
-
-xon_p4 track_first on_p4 vdd 0 buffer wn=0.4u wp=0.8u
-xon_b_p4 track_n_first on_b_p4 vdd 0 buffer wn=0.4u wp=0.8u
-xtg_p4 in_p bot_p4 on_p4 on_b_p4 vdd 0 tg_switch units=1
-
-xon_pt track_first on_pt vdd 0 buffer wn=0.4u wp=0.8u
-xon_b_pt track_n_first on_b_pt vdd 0 buffer wn=0.4u wp=0.8u
-xtg_pt in_p term_p on_pt on_b_pt vdd 0 tg_switch units=1
-
-xon_n7 track_first on_n7 vdd 0 buffer wn=3.2u wp=6.4u
-xon_b_n7 track_n_first on_b_n7 vdd 0 buffer wn=3.2u wp=6.4u
-xtg_n7 in_n bot_n7 on_n7 on_b_n7 vdd 0 tg_switch units=8
-
-xon_n6 track_first on_n6 vdd 0 buffer wn=1.6u wp=3.2u
-xon_b_n6 track_n_first on_b_n6 vdd 0 buffer wn=1.6u wp=3.2u
-xtg_n6 in_n bot_n6 on_n6 on_b_n6 vdd 0 tg_switch units=4
-
-xon_n5 track_first on_n5 vdd 0 buffer wn=0.8u wp=1.6u
-xon_b_n5 track_n_first on_b_n5 vdd 0 buffer wn=0.8u wp=1.6u
-xtg_n5 in_n bot_n5 on_n5 on_b_n5 vdd 0 tg_switch units=2
-
-xon_n4 track_first on_n4 vdd 0 buffer wn=0.4u wp=0.8u
-xon_b_n4 track_n_first on_b_n4 vdd 0 buffer wn=0.4u wp=0.8u
-xtg_n4 in_n bot_n4 on_n4 on_b_n4 vdd 0 tg_switch units=1
-
-xon_nt track_first on_nt vdd 0 buffer wn=0.4u wp=0.8u
-xon_b_nt track_n_first on_b_nt vdd 0 buffer wn=0.4u wp=0.8u
-xtg_nt in_n term_n on_nt on_b_nt vdd 0 tg_switch units=1
-
-
-* drivers
+* driver gates
 * tracking: MSB and termination drivers released, LSB preset
 vpg_p7 pg_logic_p7 0 dc {vdd}
 rpg_p7 pg_logic_p7 pg_in_p7 50
-xpg_p7 pg_in_p7 p_on_n_p7 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p7 ng_logic_p7 0 dc 0
 rng_p7 ng_logic_p7 ng_in_p7 50
-xng_p7 ng_in_p7 n_on_p7 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p7 p_on_n_p7 n_on_p7 bot_p7 vrefp vrefn vdd 0 driver units=8
 
 vpg_p6 pg_logic_p6 0 dc {vdd}
 rpg_p6 pg_logic_p6 pg_in_p6 50
-xpg_p6 pg_in_p6 p_on_n_p6 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p6 ng_logic_p6 0 dc 0
 rng_p6 ng_logic_p6 ng_in_p6 50
-xng_p6 ng_in_p6 n_on_p6 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p6 p_on_n_p6 n_on_p6 bot_p6 vrefp vrefn vdd 0 driver units=4
 
 vpg_p5 pg_logic_p5 0 dc {vdd}
 rpg_p5 pg_logic_p5 pg_in_p5 50
-xpg_p5 pg_in_p5 p_on_n_p5 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p5 ng_logic_p5 0 dc 0
 rng_p5 ng_logic_p5 ng_in_p5 50
-xng_p5 ng_in_p5 n_on_p5 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p5 p_on_n_p5 n_on_p5 bot_p5 vrefp vrefn vdd 0 driver units=2
 
 vpg_p4 pg_logic_p4 0 dc {vdd}
 rpg_p4 pg_logic_p4 pg_in_p4 50
-xpg_p4 pg_in_p4 p_on_n_p4 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p4 ng_logic_p4 0 dc 0
 rng_p4 ng_logic_p4 ng_in_p4 50
-xng_p4 ng_in_p4 n_on_p4 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p4 p_on_n_p4 n_on_p4 bot_p4 vrefp vrefn vdd 0 driver units=1
 
 vpg_p3 pg_logic_p3 0 dc 0
 rpg_p3 pg_logic_p3 pg_in_p3 50
-xpg_p3 pg_in_p3 p_on_n_p3 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p3 ng_logic_p3 0 dc 0
 rng_p3 ng_logic_p3 ng_in_p3 50
-xng_p3 ng_in_p3 n_on_p3 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p3 p_on_n_p3 n_on_p3 bot_p3 vrefp vrefn vdd 0 driver units=8
 
 vpg_p2 pg_logic_p2 0 dc {vdd}
 rpg_p2 pg_logic_p2 pg_in_p2 50
-xpg_p2 pg_in_p2 p_on_n_p2 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p2 ng_logic_p2 0 dc {vdd}
 rng_p2 ng_logic_p2 ng_in_p2 50
-xng_p2 ng_in_p2 n_on_p2 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p2 p_on_n_p2 n_on_p2 bot_p2 vrefp vrefn vdd 0 driver units=4
 
 vpg_p1 pg_logic_p1 0 dc {vdd}
 rpg_p1 pg_logic_p1 pg_in_p1 50
-xpg_p1 pg_in_p1 p_on_n_p1 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p1 ng_logic_p1 0 dc {vdd}
 rng_p1 ng_logic_p1 ng_in_p1 50
-xng_p1 ng_in_p1 n_on_p1 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p1 p_on_n_p1 n_on_p1 bot_p1 vrefp vrefn vdd 0 driver units=2
 
 vpg_p0 pg_logic_p0 0 dc {vdd}
 rpg_p0 pg_logic_p0 pg_in_p0 50
-xpg_p0 pg_in_p0 p_on_n_p0 vdd 0 buffer wn=0.3u wp=1.2u
 vng_p0 ng_logic_p0 0 dc {vdd}
 rng_p0 ng_logic_p0 ng_in_p0 50
-xng_p0 ng_in_p0 n_on_p0 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_p0 p_on_n_p0 n_on_p0 bot_p0 vrefp vrefn vdd 0 driver units=1
 
 vpg_pt pg_logic_pt 0 dc {vdd}
 rpg_pt pg_logic_pt pg_in_pt 50
-xpg_pt pg_in_pt p_on_n_pt vdd 0 buffer wn=0.3u wp=1.2u
 vng_pt ng_logic_pt 0 dc 0
 rng_pt ng_logic_pt ng_in_pt 50
-xng_pt ng_in_pt n_on_pt vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_pt p_on_n_pt n_on_pt term_p vrefp vrefn vdd 0 driver units=1
 
 vpg_n7 pg_logic_n7 0 dc {vdd}
 rpg_n7 pg_logic_n7 pg_in_n7 50
-xpg_n7 pg_in_n7 p_on_n_n7 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n7 ng_logic_n7 0 dc 0
 rng_n7 ng_logic_n7 ng_in_n7 50
-xng_n7 ng_in_n7 n_on_n7 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n7 p_on_n_n7 n_on_n7 bot_n7 vrefp vrefn vdd 0 driver units=8
 
 vpg_n6 pg_logic_n6 0 dc {vdd}
 rpg_n6 pg_logic_n6 pg_in_n6 50
-xpg_n6 pg_in_n6 p_on_n_n6 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n6 ng_logic_n6 0 dc 0
 rng_n6 ng_logic_n6 ng_in_n6 50
-xng_n6 ng_in_n6 n_on_n6 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n6 p_on_n_n6 n_on_n6 bot_n6 vrefp vrefn vdd 0 driver units=4
 
 vpg_n5 pg_logic_n5 0 dc {vdd}
 rpg_n5 pg_logic_n5 pg_in_n5 50
-xpg_n5 pg_in_n5 p_on_n_n5 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n5 ng_logic_n5 0 dc 0
 rng_n5 ng_logic_n5 ng_in_n5 50
-xng_n5 ng_in_n5 n_on_n5 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n5 p_on_n_n5 n_on_n5 bot_n5 vrefp vrefn vdd 0 driver units=2
 
 vpg_n4 pg_logic_n4 0 dc {vdd}
 rpg_n4 pg_logic_n4 pg_in_n4 50
-xpg_n4 pg_in_n4 p_on_n_n4 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n4 ng_logic_n4 0 dc 0
 rng_n4 ng_logic_n4 ng_in_n4 50
-xng_n4 ng_in_n4 n_on_n4 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n4 p_on_n_n4 n_on_n4 bot_n4 vrefp vrefn vdd 0 driver units=1
 
 vpg_n3 pg_logic_n3 0 dc {vdd}
 rpg_n3 pg_logic_n3 pg_in_n3 50
-xpg_n3 pg_in_n3 p_on_n_n3 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n3 ng_logic_n3 0 dc {vdd}
 rng_n3 ng_logic_n3 ng_in_n3 50
-xng_n3 ng_in_n3 n_on_n3 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n3 p_on_n_n3 n_on_n3 bot_n3 vrefp vrefn vdd 0 driver units=8
 
 vpg_n2 pg_logic_n2 0 dc 0
 rpg_n2 pg_logic_n2 pg_in_n2 50
-xpg_n2 pg_in_n2 p_on_n_n2 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n2 ng_logic_n2 0 dc 0
 rng_n2 ng_logic_n2 ng_in_n2 50
-xng_n2 ng_in_n2 n_on_n2 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n2 p_on_n_n2 n_on_n2 bot_n2 vrefp vrefn vdd 0 driver units=4
 
 vpg_n1 pg_logic_n1 0 dc 0
 rpg_n1 pg_logic_n1 pg_in_n1 50
-xpg_n1 pg_in_n1 p_on_n_n1 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n1 ng_logic_n1 0 dc 0
 rng_n1 ng_logic_n1 ng_in_n1 50
-xng_n1 ng_in_n1 n_on_n1 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n1 p_on_n_n1 n_on_n1 bot_n1 vrefp vrefn vdd 0 driver units=2
 
 vpg_n0 pg_logic_n0 0 dc 0
 rpg_n0 pg_logic_n0 pg_in_n0 50
-xpg_n0 pg_in_n0 p_on_n_n0 vdd 0 buffer wn=0.3u wp=1.2u
 vng_n0 ng_logic_n0 0 dc 0
 rng_n0 ng_logic_n0 ng_in_n0 50
-xng_n0 ng_in_n0 n_on_n0 vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_n0 p_on_n_n0 n_on_n0 bot_n0 vrefp vrefn vdd 0 driver units=1
 
 vpg_nt pg_logic_nt 0 dc {vdd}
 rpg_nt pg_logic_nt pg_in_nt 50
-xpg_nt pg_in_nt p_on_n_nt vdd 0 buffer wn=0.3u wp=1.2u
 vng_nt ng_logic_nt 0 dc 0
 rng_nt ng_logic_nt ng_in_nt 50
-xng_nt ng_in_nt n_on_nt vdd 0 buffer wn=0.6u wp=0.3u
-xdriver_nt p_on_n_nt n_on_nt term_n vrefp vrefn vdd 0 driver units=1
 
 .control
-save bot_p7 top_p
+save xarray.bot_p7 top_p
 tran 50p 306n
 * The time constant is the first moment of the step response of the bit-7 capacitor voltage,
 * from the middle of the source edge, so it holds for the two-pole network of TG and top switch.
-let cap_v = v(bot_p7) - v(top_p)
+let cap_v = v(xarray.bot_p7) - v(top_p)
 meas tran before_0 find cap_v at=12n
 meas tran after_0 find cap_v at=17.8n
 meas tran area_0 integ cap_v from=12n to=17.8n

@@ -119,3 +119,22 @@ bias node did not help, and a PMOS clamp on the outputs cut the gain at the fast
 The pair is now 16 um x 0.26 um and the loads 34 um long, which gives a settling error of 0.056 LSB
 at worst (fast corner), a gain of 4.1 to 4.8 V/V, and an offset sigma of 3.8 to 4.0 mV, just inside the
 stretch row.
+
+Bridge steps short with the comparator as the load
+--------------------------------------------------
+
+Once the step bench loaded the top plates with the real comparator, every boundary step read 2 to 4 %
+short of the average LSB (0.027 to 0.038 LSB at the three corners, against 0.002 to 0.005 LSB with a
+stand-in input pair). The preamp's input capacitance is largest at balance, where its gain multiplies
+the gate-drain capacitance, and the boundaries are measured within about 130 mV of balance, while the
+average LSB comes from codes 0 and 255, where the preamp is saturated. This is not corrected for: the
+converter takes every decision at balance, so its thresholds do not see the change of capacitance, and
+the figure is pessimistic by about 0.03 LSB.
+
+CDAC benches rebuilt the converter core
+---------------------------------------
+
+The first CDAC benches wired their own copy of the switches, drivers and gate buffers, which had
+already drifted from the converter core (mid switches, driver gate buffers, TG gate buffers). The
+switched array is now one parent cell (``dac_core``) that the converter core and every CDAC bench
+instantiate, so the benches measure the circuit that converts.

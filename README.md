@@ -112,7 +112,7 @@ Other targets: `make tables` rebuilds the sizing tables, `make cosim` the d_cosi
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block. `comparator.spice` and `adc_core.spice` are parents, included by the decks |
+| `cells/` | one SPICE subcircuit per block. `comparator.spice`, `dac_core.spice` (the CDAC with its switches, drivers and gate buffers) and `adc_core.spice` are parents, included by the decks |
 | `rtl/sar_logic.sv` | the SAR logic, and `sar_logic_cosim.sv`, its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one per figure group |
 | `acabridge/` | the measurements that turn bench records into figures (`post.py`, `measure.py`) |
