@@ -19,7 +19,7 @@ and the output is straight binary.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/acabridge.toml` of commit 69620d3 on a clean
+Every figure below comes from one `signoff run signoff/acabridge.toml` of commit 2c087a5 on a clean
 clone, on the schematic netlists (cells with junction areas and estimated wire loads, no layout). The
 worst value over the locked corners is given, with the corner that gave it: typical is 1.2 V, 27 C,
 slow is 1.08 V, -40 C with worst-case passives, fast is 1.32 V, 105 C with best-case passives. No
@@ -29,7 +29,7 @@ figure comes from an extracted layout or from the model yet.
 |---|---|---|---|---|
 | Codes of the input set, offset removed, typical | at most 1 LSB | 0 LSB (codes 3, 111, 112, 127, 128, 143, 144, 252) | typical | `adc` |
 | Codes of the input set, offset removed, every corner | at most 1 LSB | 0 LSB | all three | `adc` |
-| Bridge-boundary step, 30 mismatch samples | at most 0.5 LSB | 0.19 LSB | slow, sample 25 | `cdac_steps` |
+| Bridge-boundary step, 30 mismatch samples | at most 0.5 LSB | 0.25 LSB | slow, sample 8 | `cdac_steps` |
 | ADC offset, \|mean\| + 3 sigma, 30 samples | at most 25 mV | 11.7 mV | typical | `comparator_offset` |
 | Comparator decision, 3.1 mV | at most 3 ns | 0.74 ns | slow | `comparator_decision` |
 | Analog and reference power | at most 400 uW | 188 uW, of which TG gate buffers 25 uW | typical | `adc` |
@@ -60,9 +60,9 @@ The sampling time constant at 1.08 V, slow, -40 C runs from 526 ps to 631 ps ove
 with its peak at 0.6 V, from the `tg_switch` bench on the schematic.
 
 One whole-circuit run (`adc`, about 1 us of transient with the logic in d_cosim) takes 3.3 minutes of
-one core at typical when run alone, and 5 minutes while the rest of CI shares the machine. The whole
-CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 6 minutes 48 seconds on
-8 cores.
+one core at typical when run alone, and about 4 minutes while the rest of CI shares the machine. The
+whole CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 5 minutes 38 seconds
+on 8 cores.
 
 ## Interface
 
