@@ -153,24 +153,9 @@ echo "mid_n_peak_v = $&mid_n_peak"
 
 * driver gates: no driver may have its PMOS and NMOS on together
 let short = 0*time
-let short = short + ((v(xcore.xarray.pg_p7) lt vth) and (v(xcore.xarray.ng_p7) gt vth))
-let short = short + ((v(xcore.xarray.pg_p6) lt vth) and (v(xcore.xarray.ng_p6) gt vth))
-let short = short + ((v(xcore.xarray.pg_p5) lt vth) and (v(xcore.xarray.ng_p5) gt vth))
-let short = short + ((v(xcore.xarray.pg_p4) lt vth) and (v(xcore.xarray.ng_p4) gt vth))
-let short = short + ((v(xcore.xarray.pg_p3) lt vth) and (v(xcore.xarray.ng_p3) gt vth))
-let short = short + ((v(xcore.xarray.pg_p2) lt vth) and (v(xcore.xarray.ng_p2) gt vth))
-let short = short + ((v(xcore.xarray.pg_p1) lt vth) and (v(xcore.xarray.ng_p1) gt vth))
-let short = short + ((v(xcore.xarray.pg_p0) lt vth) and (v(xcore.xarray.ng_p0) gt vth))
-let short = short + ((v(xcore.xarray.pg_pt) lt vth) and (v(xcore.xarray.ng_pt) gt vth))
-let short = short + ((v(xcore.xarray.pg_n7) lt vth) and (v(xcore.xarray.ng_n7) gt vth))
-let short = short + ((v(xcore.xarray.pg_n6) lt vth) and (v(xcore.xarray.ng_n6) gt vth))
-let short = short + ((v(xcore.xarray.pg_n5) lt vth) and (v(xcore.xarray.ng_n5) gt vth))
-let short = short + ((v(xcore.xarray.pg_n4) lt vth) and (v(xcore.xarray.ng_n4) gt vth))
-let short = short + ((v(xcore.xarray.pg_n3) lt vth) and (v(xcore.xarray.ng_n3) gt vth))
-let short = short + ((v(xcore.xarray.pg_n2) lt vth) and (v(xcore.xarray.ng_n2) gt vth))
-let short = short + ((v(xcore.xarray.pg_n1) lt vth) and (v(xcore.xarray.ng_n1) gt vth))
-let short = short + ((v(xcore.xarray.pg_n0) lt vth) and (v(xcore.xarray.ng_n0) gt vth))
-let short = short + ((v(xcore.xarray.pg_nt) lt vth) and (v(xcore.xarray.ng_nt) gt vth))
+foreach driver p7 p6 p5 p4 p3 p2 p1 p0 pt n7 n6 n5 n4 n3 n2 n1 n0 nt
+  let short = short + ((v(xcore.xarray.pg_$driver) lt vth) and (v(xcore.xarray.ng_$driver) gt vth))
+end
 let short = short gt 0
 meas tran short_time integ short from=150n to=1010n
 let driver_overlap_ns = short_time*1e9
@@ -178,27 +163,13 @@ echo "driver_overlap_ns = $&driver_overlap_ns"
 
 * MSB and termination drivers released whenever a TG or a reset switch conducts
 let released = 1 + 0*time
-let released = released * ((v(xcore.xarray.pg_p7) gt vth) and (v(xcore.xarray.ng_p7) lt vth))
-let released = released * ((v(xcore.xarray.pg_p6) gt vth) and (v(xcore.xarray.ng_p6) lt vth))
-let released = released * ((v(xcore.xarray.pg_p5) gt vth) and (v(xcore.xarray.ng_p5) lt vth))
-let released = released * ((v(xcore.xarray.pg_p4) gt vth) and (v(xcore.xarray.ng_p4) lt vth))
-let released = released * ((v(xcore.xarray.pg_pt) gt vth) and (v(xcore.xarray.ng_pt) lt vth))
-let released = released * ((v(xcore.xarray.pg_n7) gt vth) and (v(xcore.xarray.ng_n7) lt vth))
-let released = released * ((v(xcore.xarray.pg_n6) gt vth) and (v(xcore.xarray.ng_n6) lt vth))
-let released = released * ((v(xcore.xarray.pg_n5) gt vth) and (v(xcore.xarray.ng_n5) lt vth))
-let released = released * ((v(xcore.xarray.pg_n4) gt vth) and (v(xcore.xarray.ng_n4) lt vth))
-let released = released * ((v(xcore.xarray.pg_nt) gt vth) and (v(xcore.xarray.ng_nt) lt vth))
+foreach driver p7 p6 p5 p4 pt n7 n6 n5 n4 nt
+  let released = released * ((v(xcore.xarray.pg_$driver) gt vth) and (v(xcore.xarray.ng_$driver) lt vth))
+end
 let closed = v(xcore.xarray.switch_on_n) lt vth
-let closed = closed or (v(xcore.xarray.tg_gate_p7) gt vth) or (v(xcore.xarray.tg_gate_b_p7) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_p6) gt vth) or (v(xcore.xarray.tg_gate_b_p6) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_p5) gt vth) or (v(xcore.xarray.tg_gate_b_p5) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_p4) gt vth) or (v(xcore.xarray.tg_gate_b_p4) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_pt) gt vth) or (v(xcore.xarray.tg_gate_b_pt) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_n7) gt vth) or (v(xcore.xarray.tg_gate_b_n7) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_n6) gt vth) or (v(xcore.xarray.tg_gate_b_n6) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_n5) gt vth) or (v(xcore.xarray.tg_gate_b_n5) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_n4) gt vth) or (v(xcore.xarray.tg_gate_b_n4) lt vth)
-let closed = closed or (v(xcore.xarray.tg_gate_nt) gt vth) or (v(xcore.xarray.tg_gate_b_nt) lt vth)
+foreach switch p7 p6 p5 p4 pt n7 n6 n5 n4 nt
+  let closed = closed or (v(xcore.xarray.tg_gate_$switch) gt vth) or (v(xcore.xarray.tg_gate_b_$switch) lt vth)
+end
 let clash = closed and (released lt 0.5)
 meas tran clash_time integ clash from=150n to=1010n
 let drive_while_tracking_ns = clash_time*1e9
