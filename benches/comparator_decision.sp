@@ -1,7 +1,10 @@
 * comparator decision time, 3.1 mV of each polarity
 .include $ROOT/cells/comparator.spice
 
-.param vcm=0.85 vhalf=1.55m
+* inputs at the plate level of a decision: the vcm_top tap (9/16 from vrefn to vrefp) less the shift
+* that conversion gives the plates, 0.63 to 0.64 V over the corners in the whole-circuit run
+.param conversion_shift=15m
+.param vcm={vrefn + 9/16*(vrefp - vrefn) - conversion_shift} vhalf=1.55m
 
 vdd vdd 0 {vdd}
 

@@ -1,7 +1,10 @@
 * comparator input-referred offset, bisection on the differential input
 .include $ROOT/cells/comparator.spice
 
-.param vcm=0.85 vdiff=0
+* inputs at the plate level of a decision: the vcm_top tap (9/16 from vrefn to vrefp) less the shift
+* that conversion gives the plates, 0.63 to 0.64 V over the corners in the whole-circuit run
+.param conversion_shift=15m
+.param vcm={vrefn + 9/16*(vrefp - vrefn) - conversion_shift} vdiff=0
 
 vdd vdd 0 {vdd}
 
