@@ -127,3 +127,71 @@ def weight_error_pct(weights):
         raise MeasurementError("the bit weights add up to zero")
     lsb = total / 255
     return max(abs(weight / (lsb * 2 ** bit) - 1) for bit, weight in enumerate(weights)) * 100
+
+
+def node_margin(vdd, peaks):
+    """Margin of the highest node below the supply: (vdd - highest peak, name of that node).
+
+    peaks maps a node's name to its largest voltage over the run.
+    """
+    if not peaks:
+        raise MeasurementError("no node peaks")
+    node = max(peaks, key=peaks.get)
+    return vdd - peaks[node], node
+
+
+def saturation_voltage(levels, currents, bias_current, reference_level, fraction=0.05, span=0.1):
+    """Drain level at which the tail current has fallen by fraction below its saturated line.
+
+    levels and currents are points of a replica swept through the edge of saturation: its tail node
+    voltage and the current that its supply delivers, which is the tail current plus bias_current.
+    The saturated line runs through the tail current at reference_level and at reference_level + span,
+    so the output conductance that the tail has in saturation is not taken for lost headroom. Points
+    may come in any order, and the current is interpolated linearly between them.
+    """
+    if len(levels) != len(currents) or len(levels) < 2:
+        raise MeasurementError("need two or more replica points, each with a level and a current")
+    points = sorted(zip(levels, (current - bias_current for current in currents)))
+    if not points[0][0] <= reference_level <= reference_level + span <= points[-1][0]:
+        raise MeasurementError(f"the replica sweep does not cover {reference_level:.4g} V to "
+                               f"{reference_level + span:.4g} V")
+
+    def current_at(level):
+        for (low, low_current), (high, high_current) in zip(points, points[1:]):
+            if low <= level <= high:
+                if high == low:
+                    return low_current
+                return low_current + (high_current - low_current) * (level - low) / (high - low)
+        raise MeasurementError(f"no replica point near {level:.4g} V")
+
+    reference_current = current_at(reference_level)
+    if reference_current <= 0:
+        raise MeasurementError("the replica tail carries no current at the tail level")
+    slope = (current_at(reference_level + span) - reference_current) / span
+
+    def shortfall(level, current):
+        return current - (1 - fraction) * (reference_current + slope * (level - reference_level))
+
+    below = [point for point in points if point[0] < reference_level] + [(reference_level, reference_current)]
+    for (low, low_current), (high, high_current) in zip(reversed(below[:-1]), reversed(below[1:])):
+        low_short, high_short = shortfall(low, low_current), shortfall(high, high_current)
+        if low_short <= 0 <= high_short:
+            if high_short == low_short:
+                return low
+            return high - (high - low) * high_short / (high_short - low_short)
+    raise MeasurementError(f"the replica tail current never falls by {fraction:.0%} within the sweep")
+
+
+def preamp_headroom(plates, tails, vdsat):
+    """Worst preamp headroom over the decisions: the plate level less the pair's gate-source voltage
+    and the tail's saturation voltage.
+
+    plates and tails are the top plates' common mode and the preamp's tail node at each decision. The
+    pair's gate-source voltage, body effect included, is the plate level less the tail node voltage.
+    Returns (headroom, index of that decision, its plate level, its gate-source voltage).
+    """
+    if len(plates) != len(tails) or not plates:
+        raise MeasurementError("need a plate level and a tail level at each decision")
+    rows = [(plate - (plate - tail) - vdsat, index, plate, plate - tail)
+            for index, (plate, tail) in enumerate(zip(plates, tails))]
+    return min(rows)

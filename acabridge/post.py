@@ -9,6 +9,12 @@ from pathlib import Path
 
 from . import measure
 
+# The tail's saturation voltage is the tail node level at which the replica's tail current has fallen
+# 5 % below the straight line through its currents at the lowest tail level of the run's decisions and
+# 0.1 V above it.
+TAIL_FALL = 0.05
+REPLICA_POINTS = 41
+
 
 def steps(values):
     names = ["v_code0", "v_code255"] + [f"v_code{k + offset}" for k in measure.BOUNDARIES for offset in (0, 1)]
@@ -55,8 +61,24 @@ def adc(values):
 
     gaps = measure.need(values, [f"gap_ns_{index}" for index in range(conversions)])
     lines.append(f"release_gap_ns = {min(gaps):.6g}")
-    peak = max(measure.need(values, ["mid_p_peak_v", "mid_n_peak_v"]))
-    lines += [f"mid_peak_v = {peak:.6g}", f"mid_margin_v = {vdd + 0.2 - peak:.6g}"]
+
+    nodes = ("top_p", "top_n", "mid_p", "mid_n")
+    peaks = dict(zip(nodes, measure.need(values, [f"peak_{node}" for node in nodes])))
+    margin, _ = measure.node_margin(vdd, peaks)
+    lines.append(f"node_margin_mv = {margin * 1e3:.6g}")
+    lines += [f"{name}_peak_v = {peak:.6g}" for name, peak in peaks.items()]
+
+    decisions = 8 * conversions
+    plates = measure.need(values, [f"vplate_{index}" for index in range(decisions)])
+    tails = measure.need(values, [f"vtail_{index}" for index in range(decisions)])
+    levels = measure.need(values, [f"replica_tail_v_{index}" for index in range(REPLICA_POINTS)])
+    currents = measure.need(values, [f"replica_supply_a_{index}" for index in range(REPLICA_POINTS)])
+    [bias] = measure.need(values, ["replica_bias_a"])
+    vdsat = measure.saturation_voltage(levels, currents, bias, min(tails), TAIL_FALL)
+    headroom, index, plate, vgs = measure.preamp_headroom(plates, tails, vdsat)
+    lines += [f"preamp_headroom_mv = {headroom * 1e3:.6g}", f"headroom_decision = {index}",
+              f"plate_level_v = {plate:.6g}", f"pair_vgs_v = {vgs:.6g}", f"tail_vdsat_v = {vdsat:.6g}",
+              f"plate_level_mean_v = {sum(plates) / len(plates):.6g}"]
     return lines
 
 

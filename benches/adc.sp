@@ -84,6 +84,16 @@ aout [
 + ] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
+* replica of the preamp for the saturation voltage of its tail
+* Its inputs fall slowly from 0.90 V to 0.25 V, which walks its tail node from about 0.45 V down
+* through the edge of saturation, and then drop to 0 V, so that only the bias branch draws current
+* at the end. The post-processing takes the tail's saturation voltage from this curve, as the level
+* at which the tail current falls 5 % below the straight line of its saturated part.
+vreplica_supply replica_vdd 0 pwl(0 0 100n {vdd})
+vreplica_in replica_source 0 pwl(0 0.9 200n 0.9 1000n 0.25 1002n 0)
+rreplica_in replica_source replica_in 100
+xreplica replica_in replica_in replica_outp replica_outn replica_vdd 0 preamp
+
 * converter
 xcore vinp vinn vrefp vrefn clk comp
 + p_on_n_p7 p_on_n_p6 p_on_n_p5 p_on_n_p4 p_on_n_p3 p_on_n_p2 p_on_n_p1 p_on_n_p0
@@ -101,7 +111,7 @@ save v(xcore.xarray.pg_p1) v(xcore.xarray.ng_p1) v(xcore.xarray.pg_p0) v(xcore.x
 save v(xcore.xarray.pg_n4) v(xcore.xarray.ng_n4) v(xcore.xarray.pg_n3) v(xcore.xarray.ng_n3) v(xcore.xarray.pg_n2) v(xcore.xarray.ng_n2) v(xcore.xarray.pg_n1) v(xcore.xarray.ng_n1) v(xcore.xarray.pg_n0) v(xcore.xarray.ng_n0) v(xcore.xarray.pg_nt) v(xcore.xarray.ng_nt)
 save v(xcore.xarray.tg_gate_p7) v(xcore.xarray.tg_gate_b_p7) v(xcore.xarray.tg_gate_p6) v(xcore.xarray.tg_gate_b_p6) v(xcore.xarray.tg_gate_p5) v(xcore.xarray.tg_gate_b_p5) v(xcore.xarray.tg_gate_p4) v(xcore.xarray.tg_gate_b_p4) v(xcore.xarray.tg_gate_pt) v(xcore.xarray.tg_gate_b_pt)
 save v(xcore.xarray.tg_gate_n7) v(xcore.xarray.tg_gate_b_n7) v(xcore.xarray.tg_gate_n6) v(xcore.xarray.tg_gate_b_n6) v(xcore.xarray.tg_gate_n5) v(xcore.xarray.tg_gate_b_n5) v(xcore.xarray.tg_gate_n4) v(xcore.xarray.tg_gate_b_n4) v(xcore.xarray.tg_gate_nt) v(xcore.xarray.tg_gate_b_nt)
-save v(xcore.xarray.switch_on_n)
+save v(xcore.xarray.switch_on_n) v(xcore.xcmp.xpreamp.tail) v(xreplica.tail) i(vreplica_supply)
 save i(vsupply) i(vsupply_tg) i(vrefp_source) i(vrefn_source)
 tran 50p 1010n
 
@@ -125,14 +135,32 @@ foreach conversion 0 1 2 3 4 5 6 7
   echo "code_$conversion = $&code"
 end
 
-* settled top plates 0.25 ns before each decision edge R3 .. R0'
+* settled top plates, their common mode and the preamp tail 0.2 ns before each decision edge R3 .. R0'
 let top = v(xcore.top_p) - v(xcore.top_n)
+let plate = (v(xcore.top_p) + v(xcore.top_n))/2
 * numbered conversion x 8 + step, since a control loop can't join two numbers into one name
 foreach sample_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let sample = 219.8e-9 + floor($sample_index/8)*100e-9 + ($sample_index - 8*floor($sample_index/8))*10e-9
   meas tran settled find top at=$&sample
   echo "vtop_$sample_index = $&settled"
+  meas tran plate_level find plate at=$&sample
+  echo "vplate_$sample_index = $&plate_level"
+  meas tran tail_level find v(xcore.xcmp.xpreamp.tail) at=$&sample
+  echo "vtail_$sample_index = $&tail_level"
 end
+
+* replica tail curve, every 20 ns of the input ramp, and the bias branch alone at the end
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let sample = 200e-9 + $point*20e-9
+  meas tran replica_level find v(xreplica.tail) at=$&sample
+  meas tran replica_current find i(vreplica_supply) at=$&sample
+  let delivered = -replica_current
+  echo "replica_tail_v_$point = $&replica_level"
+  echo "replica_supply_a_$point = $&delivered"
+end
+meas tran replica_bias find i(vreplica_supply) at=1008n
+let delivered = -replica_bias
+echo "replica_bias_a = $&delivered"
 
 * mean currents over the eight whole conversions, F1 to F1
 meas tran iavg_vdd avg i(vsupply) from=205.05n to=1005.05n
@@ -145,11 +173,11 @@ foreach supply vdd tg vrefp vrefn
   echo "iavg_$supply = $&delivered"
 end
 
-* largest mid-node voltage
-meas tran mid_p_peak max v(xcore.mid_p) from=205n to=1005n
-meas tran mid_n_peak max v(xcore.mid_n) from=205n to=1005n
-echo "mid_p_peak_v = $&mid_p_peak"
-echo "mid_n_peak_v = $&mid_n_peak"
+* largest top and mid node voltages from the first sampling instant on, turn-off steps included
+foreach node top_p top_n mid_p mid_n
+  meas tran node_peak max v(xcore.$node) from=205n to=1005n
+  echo "peak_$node = $&node_peak"
+end
 
 * driver gates: no driver may have its PMOS and NMOS on together
 let short = 0*time

@@ -188,9 +188,109 @@ def test_codes_that_never_clear_the_msb_fail():
         measure.bit_weights(codes, top_voltages(codes, weights))
 
 
+# node peaks
+
+@pytest.mark.parametrize("order", [("top_n", "mid_n"), ("mid_n", "top_n")])
+def test_node_margin_takes_the_highest_node_in_either_order(order):
+    peaks = dict(zip(order, (1.01, 0.99) if order[0] == "mid_n" else (0.99, 1.01)))
+    margin, node = measure.node_margin(1.08, peaks)
+    assert margin == pytest.approx(0.07)
+    assert node == "mid_n"
+
+
+def test_node_above_the_supply_gives_a_negative_margin():
+    assert measure.node_margin(1.08, {"top_p": 1.2, "top_n": 0.3})[0] == pytest.approx(-0.12)
+
+
+def test_no_node_peaks_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.node_margin(1.08, {})
+
+
+# tail saturation voltage and preamp headroom
+
+BIAS_A = 8e-6
+
+
+def replica_curve(tail_current=50e-6, knee=0.1, slope=0.0, step=0.01):
+    """A tail that is linear in triode up to the knee and flat (or sloped, in 1/V) above it."""
+    levels = [round(step * index, 6) for index in range(41)]
+    currents = [BIAS_A + tail_current * min(level / knee, 1 + slope * (level - knee)) for level in levels]
+    return levels, currents
+
+
+def test_saturation_voltage_of_a_known_knee():
+    levels, currents = replica_curve()
+    # 5 % below 50 uA is 47.5 uA, which the triode line reaches at 0.095 V
+    assert measure.saturation_voltage(levels, currents, BIAS_A, 0.25) == pytest.approx(0.095)
+    levels, currents = replica_curve(knee=0.2)
+    assert measure.saturation_voltage(levels, currents, BIAS_A, 0.3) == pytest.approx(0.19)
+
+
+def test_saturation_voltage_counts_the_bias_branch_out():
+    levels, currents = replica_curve()
+    bias = 40e-6
+    currents = [current - BIAS_A + bias for current in currents]
+    assert measure.saturation_voltage(levels, currents, bias, 0.25) == pytest.approx(0.095)
+    # the bias branch with the wrong sign reads 0.087 V, and left in it reads 0.091 V
+    assert measure.saturation_voltage(levels, currents, -bias, 0.25) == pytest.approx(0.087)
+    assert measure.saturation_voltage(levels, currents, 0.0, 0.25) == pytest.approx(0.091)
+
+
+def test_output_conductance_in_saturation_is_not_lost_headroom():
+    # with 0.5 /V of output conductance above the knee, the saturated line is 50 uA x (1 + 0.5 (v - 0.1)),
+    # and the triode line falls 5 % below it at 0.0948 V. Against the current at 0.25 V alone, the
+    # same 5 % would be reached at 0.1425 V, in saturation.
+    levels, currents = replica_curve(slope=0.5)
+    assert measure.saturation_voltage(levels, currents, BIAS_A, 0.25) == pytest.approx(0.9025 / 9.525)
+
+
+def test_saturation_voltage_with_points_in_any_order():
+    levels, currents = replica_curve()
+    assert measure.saturation_voltage(levels[::-1], currents[::-1], BIAS_A, 0.25) == pytest.approx(0.095)
+
+
+@pytest.mark.parametrize("reference", [-0.01, 0.35])
+def test_tail_level_outside_the_sweep_fails(reference):
+    levels, currents = replica_curve()
+    with pytest.raises(measure.MeasurementError, match="does not cover"):
+        measure.saturation_voltage(levels, currents, BIAS_A, reference)
+
+
+def test_replica_that_never_falls_fails():
+    levels = [0.1, 0.2, 0.3, 0.4]
+    with pytest.raises(measure.MeasurementError, match="never falls"):
+        measure.saturation_voltage(levels, [58e-6] * 4, BIAS_A, 0.2)
+
+
+def test_replica_with_no_current_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.saturation_voltage([0.1, 0.2], [BIAS_A, BIAS_A], BIAS_A, 0.15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_the_lowest_tail_in_either_order(order):
+    plates = [0.64, 0.63, 0.66][::order]
+    tails = [0.21, 0.19, 0.23][::order]
+    headroom, index, plate, vgs = measure.preamp_headroom(plates, tails, 0.1)
+    assert headroom == pytest.approx(0.09)
+    assert (plate, vgs) == (pytest.approx(0.63), pytest.approx(0.44))
+    assert index == 1
+
+
+def test_headroom_goes_negative_when_the_tail_leaves_saturation():
+    assert measure.preamp_headroom([0.6], [0.08], 0.1)[0] == pytest.approx(-0.02)
+
+
+def test_headroom_with_unequal_records_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.preamp_headroom([0.64, 0.63], [0.2], 0.1)
+
+
 # whole-circuit record
 
-def adc_record(codes=measure.IDEAL_CODES, gaps=(0.3, 0.25, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3), mids=(1.05, 0.98)):
+def adc_record(codes=measure.IDEAL_CODES, gaps=(0.3, 0.25, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3),
+               peaks=(0.99, 0.98, 0.97, 1.01), tails=None):
     weights = [LSB_V * 2 ** bit for bit in range(8)]
     lines = [f"code_{index} = {code}" for index, code in enumerate(codes)]
     lines += [f"vtop_{8 * index + step} = {voltage:.9g}" for index, row in enumerate(top_voltages(codes, weights))
@@ -198,7 +298,14 @@ def adc_record(codes=measure.IDEAL_CODES, gaps=(0.3, 0.25, 0.3, 0.3, 0.3, 0.3, 0
     lines += ["level_vdd = 1.2", "level_vrefp = 1.0", "level_vrefn = 0.2",
               "iavg_vdd = 150e-6", "iavg_tg = 40e-6", "iavg_vrefp = 20e-6", "iavg_vrefn = -25e-6"]
     lines += [f"gap_ns_{index} = {gap}" for index, gap in enumerate(gaps)]
-    lines += [f"mid_p_peak_v = {mids[0]}", f"mid_n_peak_v = {mids[1]}"]
+    lines += [f"peak_{node} = {peak}" for node, peak in zip(("top_p", "top_n", "mid_p", "mid_n"), peaks)]
+    tails = tails or [0.21] * 64
+    lines += [f"vplate_{index} = 0.64" for index in range(64)]
+    lines += [f"vtail_{index} = {tail}" for index, tail in enumerate(tails)]
+    levels, currents = replica_curve()
+    lines += [f"replica_tail_v_{index} = {level}" for index, level in enumerate(levels)]
+    lines += [f"replica_supply_a_{index} = {current}" for index, current in enumerate(currents)]
+    lines.append(f"replica_bias_a = {BIAS_A}")
     return "\n".join(lines) + "\n"
 
 
@@ -219,16 +326,26 @@ def test_adc_record(tmp_path):
     assert values["tg_buffer_power_uw"] == pytest.approx(48)
     assert values["vrefn_power_uw"] == pytest.approx(-5)
     assert values["release_gap_ns"] == pytest.approx(0.25)
-    assert values["mid_peak_v"] == pytest.approx(1.05)
-    assert values["mid_margin_v"] == pytest.approx(0.35)
+    assert values["node_margin_mv"] == pytest.approx(190)
+    assert values["mid_n_peak_v"] == pytest.approx(1.01)
+    assert values["preamp_headroom_mv"] == pytest.approx(210 - 95)
+    assert values["tail_vdsat_v"] == pytest.approx(0.095)
+    assert values["pair_vgs_v"] == pytest.approx(0.43)
 
 
 def test_adc_record_worst_in_either_order(tmp_path):
     gaps = (0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.25)
-    code, values = run_adc(tmp_path, adc_record(gaps=gaps[::-1], mids=(0.98, 1.05)))
-    assert code == 0
-    assert values["release_gap_ns"] == pytest.approx(0.25)
-    assert values["mid_peak_v"] == pytest.approx(1.05)
+    tails = [0.21] * 64
+    tails[3], tails[60] = 0.2, 0.22
+    for order in (1, -1):
+        code, values = run_adc(tmp_path, adc_record(gaps=gaps[::order], peaks=(1.02, 0.98, 0.97, 1.01)[::order],
+                                                    tails=tails[::order]))
+        assert code == 0
+        assert values["release_gap_ns"] == pytest.approx(0.25)
+        assert values["node_margin_mv"] == pytest.approx(180)
+        assert values["headroom_decision"] == (3 if order == 1 else 60)
+        # 5 % below the current at 0.2 V is still reached at 0.095 V on the flat curve
+        assert values["preamp_headroom_mv"] == pytest.approx(200 - 95)
 
 
 def test_adc_record_with_a_missing_conversion_fails(tmp_path):
@@ -238,6 +355,16 @@ def test_adc_record_with_a_missing_conversion_fails(tmp_path):
 
 def test_adc_record_with_a_garbled_voltage_fails(tmp_path):
     assert run_adc(tmp_path, adc_record().replace("vtop_28 = ", "vtop_28 = x")) [0] == 1
+
+
+@pytest.mark.parametrize("name", ["peak_mid_n", "vtail_63", "replica_tail_v_40", "replica_bias_a"])
+def test_adc_record_without_a_node_peak_or_a_headroom_input_fails(tmp_path, name):
+    text = "\n".join(line for line in adc_record().splitlines() if not line.startswith(name + " "))
+    assert run_adc(tmp_path, text)[0] == 1
+
+
+def test_adc_record_with_a_garbled_replica_point_fails(tmp_path):
+    assert run_adc(tmp_path, adc_record().replace("replica_supply_a_12 = ", "replica_supply_a_12 = nan#"))[0] == 1
 
 
 def test_adc_record_counts_codes_off_ideal(tmp_path):
