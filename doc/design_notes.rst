@@ -138,3 +138,95 @@ The first CDAC benches wired their own copy of the switches, drivers and gate bu
 already drifted from the converter core (mid switches, driver gate buffers, TG gate buffers). The
 switched array is now one parent cell (``dac_core``) that the converter core and every CDAC bench
 instantiate, so the benches measure the circuit that converts.
+
+Top plates above a 1.08 V supply
+--------------------------------
+
+With the top plates reset to 0.85 V, a plate rose to 1.20 V on the MSB trial at ±800 mV. Above the
+supply the off PMOS reset switch conducts (its gate and n-well sit at VDD), and the plate drifted
+2.33 LSB over the 40 ns trial at 1.08 V, fast, 105 C, and 0.25 LSB at 1.08 V, slow, 105 C. The
+taps are now 9/16 (vcm_top, 0.65 V) and 8/16 (vcm_mid, 0.60 V) of the way from vrefn to vrefp.
+With the first-cut 15 um switches alone this brought the drift to 0.031 LSB at 1.08 V, fast, 105 C.
+
+The DAC settling miss at 1.08 V, slow, 105 C (0.17 LSB 4 ns after a bit-7 edge, against 0.1 LSB)
+went away with the same change. At 0.85 V the preamp's on device went deep into triode on a large
+residue and coupled the plate to its slow load node. At 0.65 V the settling error there is 0.03 LSB
+with the first-cut preamp.
+
+Reset switches too weak at 0.65 V
+---------------------------------
+
+At 0.65 V the top switch has 0.65 V of drive, and with its n-well at 1.32 V it conducts only
+27.5 uS/um at ss, -40 C. The 15 um switch left a tracking error of 1.09 LSB after a full-scale step
+at 1.32 V, slow, -40 C. A wider switch costs drift at 1.08 V, fast, 105 C, both through its leakage
+and through its larger turn-off step, which lifts the sampled plate (28 mV at 24 um there) and so
+brings the plate closer to the supply on the MSB trial. These runs of ``cdac_tracking`` and
+``cdac_drift`` on the schematic, with the mid switches at 4 um and the first-cut preamp, set the
+width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top switch
+     - Tracking error, 1.32 V, slow, -40 C
+     - Drift, 1.08 V, fast, 105 C
+   * - 15 um, L 0.26 um
+     - 1.09 LSB
+     - 0.031 LSB
+   * - 24 um, L 0.26 um
+     - 0.076 LSB
+     - 0.046 LSB
+   * - 26 um, L 0.26 um
+     - 0.046 LSB
+     - 0.050 LSB
+   * - 30 um, L 0.26 um
+     - 0.016 LSB
+     - 0.058 LSB
+   * - 28 um, L 0.36 um
+     - 0.088 LSB
+     - 0.051 LSB
+   * - 34 um, L 0.5 um
+     - 0.138 LSB
+     - 0.069 LSB
+
+Longer devices lose on both counts, because their gate charge adds to the turn-off step. The top
+switch is now 24 um at L 0.26 um, which leaves little margin on either row (0.071 LSB and 0.043 LSB
+with the final preamp). Widening the reset
+buffer's pull-down to 2 um moved the tracking error by only 0.007 LSB. The mid switch barely
+matters: with the top switch at 24 um, mid switches of 2 um, 4 um and 8 um gave 0.074 to 0.080 LSB,
+so they stay at 4 um and L 0.13 um, and the compensation capacitor keeps its basis (2.25 fF of
+drain capacitance at 0.60 V, 1.08 V, ss, -40 C, from an AC run of the switch alone).
+
+Preamp tail without headroom
+----------------------------
+
+The first-cut tail ran at gm/ID 11, and its current falls off below a drain level of about 0.13 V at
+1.08 V, slow, -40 C, while the plate level of a decision leaves the tail node near 0.18 to 0.20 V.
+The tail and its diode are now at L 0.5 um and gm/ID about 21, in 2 um fingers.
+
+A first redraw at L 2 um had less output conductance, but its 190 um2 of tail gate loads the bias
+node, which then recovers in about 7 ns from the kick that each decision gives the tail node. The
+input pair's gate charge follows the tail current, and the top plate drifted 0.14 LSB over the
+40 ns MSB trial at 1.32 V, slow, -40 C (0.08 LSB at L 1 um, 0.015 LSB at L 0.5 um, 0.003 LSB with
+the first cut).
+
+At L 0.5 um with the mirror at 1:7 (49 uA at ss) the drift at 1.08 V, fast, 105 C was 0.080 LSB
+and the DAC settling error there 0.097 LSB. The new tail holds its current where the first cut's
+had sagged, so on the MSB trial the on device of the pair goes deeper into triode, and its gate
+ties the top plate to the slowly settling load node for longer. The mirror is now 1:5.5 (38 uA at
+ss) with shared drains, which gives 0.043 LSB of drift and 0.028 LSB of settling error there. The
+gain at 1.08 V, slow, -40 C falls from 5.0 to 4.4 (780 MHz), and the offset sigma rises to 3.96 mV
+at typical and 4.06 mV at ss (30 samples).
+
+The tail's saturation voltage is read from a replica preamp in the whole-circuit deck, swept
+through the edge of saturation. Its current at L 0.5 um falls about 1.1 % for every 10 mV of drain
+voltage already in saturation, so a 5 % fall against the current at the operating level would put
+the saturation voltage at 0.136 V, which is mostly output conductance. The figure takes the level at
+which the current falls 5 % below the straight line of its saturated part instead (0.073 V at
+1.08 V, slow, -40 C).
+
+The first conversion after the supply ramp sets the headroom figure. The vcm taps settle with a time
+constant of about 65 ns behind their decoupling and both top plates, so at the first sampling
+instant vcm_top is still 38 mV low and the plates of that conversion sit near 0.605 V, against
+0.63 V in the later ones. Its last decision gives the figure of 116 mV (plate 0.605 V, pair 0.416 V,
+tail 0.073 V).
