@@ -49,22 +49,24 @@ signoff: venv cosim
 
 # Short benches at the supply and temperature crossings that the locked corners leave out, and at the
 # passive crossings of signoff/crossings.toml. Outside CI; each crossing's figures go to
-# build/crossings/NAME.log.
+# build/crossings/NAME.log, and every crossing runs even when one before it fails.
 SHORT_BENCHES := tg_switch cdac_settling cdac_tracking cdac_drift cdac_steps comparator_decision comparator_offset
 JOBS ?= 3
 
 crossings: venv cosim
 	mkdir -p build/crossings
+	status=0; \
 	run() { name=$$1; shift; signoff sim "$$@" $(SHORT_BENCHES) --samples 0 -j $(JOBS) \
-		--out build/crossings/$$name > build/crossings/$$name.log 2>&1 || true; }; \
-	run ss_1p08V_105C $(CONFIG) --corner ss_1p08V_m40C --at temp=105 && \
-	run ss_1p32V_m40C $(CONFIG) --corner ss_1p08V_m40C --at vdd=1.32 && \
-	run ss_1p32V_105C $(CONFIG) --corner ss_1p08V_m40C --at vdd=1.32 --at temp=105 && \
-	run ff_1p08V_105C $(CONFIG) --corner ff_1p32V_105C --at vdd=1.08 && \
-	run ff_1p08V_m40C $(CONFIG) --corner ff_1p32V_105C --at vdd=1.08 --at temp=-40 && \
-	run ff_1p32V_m40C $(CONFIG) --corner ff_1p32V_105C --at temp=-40 && \
-	run ss_1p08V_m40C_bcs signoff/crossings.toml --corner ss_1p08V_m40C_bcs && \
-	run ff_1p32V_105C_wcs signoff/crossings.toml --corner ff_1p32V_105C_wcs
+		--out build/crossings/$$name > build/crossings/$$name.log 2>&1 || status=1; }; \
+	run ss_1p08V_105C $(CONFIG) --corner ss_1p08V_m40C --at temp=105; \
+	run ss_1p32V_m40C $(CONFIG) --corner ss_1p08V_m40C --at vdd=1.32; \
+	run ss_1p32V_105C $(CONFIG) --corner ss_1p08V_m40C --at vdd=1.32 --at temp=105; \
+	run ff_1p08V_105C $(CONFIG) --corner ff_1p32V_105C --at vdd=1.08; \
+	run ff_1p08V_m40C $(CONFIG) --corner ff_1p32V_105C --at vdd=1.08 --at temp=-40; \
+	run ff_1p32V_m40C $(CONFIG) --corner ff_1p32V_105C --at temp=-40; \
+	run ss_1p08V_m40C_bcs signoff/crossings.toml --corner ss_1p08V_m40C_bcs; \
+	run ff_1p32V_105C_wcs signoff/crossings.toml --corner ff_1p32V_105C_wcs; \
+	exit $$status
 
 test: pytest signoff
 
