@@ -5,11 +5,12 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/acabridge.toml
 TYPICAL := tt_1p20V_27C
+LAYOUT := build/layout/cdac.gds
 
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim tables sim test pytest signoff clean
+.PHONY: all venv cosim layout tables sim test pytest signoff clean
 
 all: cosim
 
@@ -17,7 +18,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 	touch $@
 
 # Verilator library for d_cosim
@@ -35,6 +36,10 @@ $(COSIM): $(RTL)
 
 tables:
 	python3 scripts/tables.py --out tables
+
+# the CDAC array, redrawn on every call because it takes a second
+layout: venv
+	python3 layout/cdac.py --out $(LAYOUT)
 
 # whole circuit at typical, the eight codes of the input set
 sim: venv cosim

@@ -1,10 +1,12 @@
-* differential 4+4 split-array CDAC with unit bridge and bridge compensation
+* differential 4+4 split-array CDAC with unit bridge
 .subckt cdac top_p top_n mid_p mid_n
 + bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
 + bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0
 + term_p term_n vss
 * Every unit is its own 5 um x 5 um cap_cmim instance, so that each one draws its own mismatch.
 * PLUS (MIM top plate) is on the array node, MINUS on the driven node.
+* LVS compares the drawn array with this file, so it holds the units alone. The wiring and the
+* bridge compensation comb exist only in the layout, and the benches get them from its extraction.
 
 * P side, MSB half
 xup7_0 top_p bot_p7 cap_cmim w=5u l=5u
@@ -24,8 +26,8 @@ xup5_1 top_p bot_p5 cap_cmim w=5u l=5u
 xup4_0 top_p bot_p4 cap_cmim w=5u l=5u
 xupt top_p term_p cap_cmim w=5u l=5u
 
-* bridge, top plate on the mid node
-xupb mid_p top_p cap_cmim w=5u l=5u
+* bridge, turned: its MIM top plate is on the top node and its Metal5 plate on the mid node
+xupb top_p mid_p cap_cmim w=5u l=5u
 
 * LSB half
 xup3_0 mid_p bot_p3 cap_cmim w=5u l=5u
@@ -62,8 +64,8 @@ xun5_1 top_n bot_n5 cap_cmim w=5u l=5u
 xun4_0 top_n bot_n4 cap_cmim w=5u l=5u
 xunt top_n term_n cap_cmim w=5u l=5u
 
-* bridge, top plate on the mid node
-xunb mid_n top_n cap_cmim w=5u l=5u
+* bridge, turned: its MIM top plate is on the top node and its Metal5 plate on the mid node
+xunb top_n mid_n cap_cmim w=5u l=5u
 
 * LSB half
 xun3_0 mid_n bot_n3 cap_cmim w=5u l=5u
@@ -119,43 +121,4 @@ xdummy32 vss vss cap_cmim w=5u l=5u
 xdummy33 vss vss cap_cmim w=5u l=5u
 xdummy34 vss vss cap_cmim w=5u l=5u
 xdummy35 vss vss cap_cmim w=5u l=5u
-
-* Wire and plate loads, estimated until the array is drawn and extracted. The kit's cap_cmim has no
-* plate parasitics. Top and mid: about 0.3 fF of TopMetal1 per unit plate plus the run to the preamp
-* (5 fF) or to the mid switch (1 fF). Bottom plates: 0.4 fF of Metal5 plate to substrate and 0.6 fF of
-* routing per unit, plus 2 fF of bit line to the driver and the TG.
-ctop_wire_p top_p vss 10f
-ctop_wire_n top_n vss 10f
-cmid_wire_p mid_p vss 6f
-cmid_wire_n mid_n vss 6f
-* bridge plates: bottom plate (Metal5) on the top node, top plate on the mid node
-cbridge_bottom_p top_p vss 1f
-cbridge_bottom_n top_n vss 1f
-cbridge_top_p mid_p vss 0.2f
-cbridge_top_n mid_n vss 0.2f
-cbot_p7 bot_p7 vss 10f
-cbot_p6 bot_p6 vss 6f
-cbot_p5 bot_p5 vss 4f
-cbot_p4 bot_p4 vss 3f
-cbot_p3 bot_p3 vss 10f
-cbot_p2 bot_p2 vss 6f
-cbot_p1 bot_p1 vss 4f
-cbot_p0 bot_p0 vss 3f
-cterm_p term_p vss 3f
-cbot_n7 bot_n7 vss 10f
-cbot_n6 bot_n6 vss 6f
-cbot_n5 bot_n5 vss 4f
-cbot_n4 bot_n4 vss 3f
-cbot_n3 bot_n3 vss 10f
-cbot_n2 bot_n2 vss 6f
-cbot_n1 bot_n1 vss 4f
-cbot_n0 bot_n0 vss 3f
-cterm_n term_n vss 3f
-
-* Bridge compensation Cc = Cp_mid / 15. Cp_mid at 1.08 V, ss, -40 C is 8.5 fF: the 4 um mid switch
-* (2.3 fF at 0.75 V, 2.1 to 2.6 fF over the mid-node swing), the mid wiring (6 fF) and the bridge top
-* plate (0.2 fF). It is below the smallest cap_cmim, so the layout draws it as a metal comb from the
-* mid node to the top plate and the extracted value replaces this one.
-ccomp_p mid_p top_p 0.57f
-ccomp_n mid_n top_n 0.57f
 .ends cdac
