@@ -4,6 +4,7 @@ PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/acabridge.toml
+CONFIGS := signoff/cdac.toml $(CONFIG)
 TYPICAL := tt_1p20V_27C
 LAYOUT := build/layout/cdac.gds
 
@@ -48,8 +49,9 @@ sim: venv cosim
 pytest: venv cosim
 	python3 -m pytest -q tests
 
-signoff: venv cosim
-	signoff run $(CONFIG)
+# every configuration runs, and any failure fails the target
+signoff: venv cosim layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
