@@ -43,7 +43,7 @@ layout: venv
 	python3 layout/cdac.py --out $(LAYOUT)
 
 # whole circuit at typical, the eight codes of the input set
-sim: venv cosim
+sim: venv cosim layout
 	signoff sim $(CONFIG) adc --corner $(TYPICAL)
 
 pytest: venv cosim
