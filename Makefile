@@ -11,7 +11,7 @@ LAYOUT := build/layout/cdac.gds
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim layout tables sim test pytest signoff clean
+.PHONY: all venv cosim layout plot tables sim test pytest signoff clean
 
 all: cosim
 
@@ -41,6 +41,11 @@ tables:
 # the CDAC array, redrawn on every call because it takes a second
 layout: venv
 	python3 layout/cdac.py --out $(LAYOUT)
+
+# picture of the array, with KLayout's Python module
+plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/cdac_layout.png
 
 # whole circuit at typical, the eight codes of the input set
 sim: venv cosim layout
