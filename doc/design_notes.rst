@@ -138,3 +138,38 @@ The first CDAC benches wired their own copy of the switches, drivers and gate bu
 already drifted from the converter core (mid switches, driver gate buffers, TG gate buffers). The
 switched array is now one parent cell (``dac_core``) that the converter core and every CDAC bench
 instantiate, so the benches measure the circuit that converts.
+
+Bit tracks coupled to the top straps across the channel
+-------------------------------------------------------
+
+In the first drawing of the array the bit tracks ran on Metal4 under each column and the top straps
+ran beside the columns over an open channel. Magic put 0.2 to 0.4 fF between the track nearest a
+top strap and that strap, so term_p and term_n read 0.98 fF to their top node against 0.54 fF for a
+unit's own fringe, 0.41 fF over their share. A vss Metal5 sheet now lies under every top-node
+TopMetal1 track, out to the guard ring beside it.
+
+Top-plate fringe through the bottom-plate slots
+-----------------------------------------------
+
+With the sheets in place each bit track still took 4 to 7 aF from a top plate at each of the nine
+gaps between rows, through the Metal5 slot between a bottom plate and its guard ring. That is 0.05
+to 0.09 fF a track and did not follow the unit count, so bit 7 read 0.11 fF off its share. The
+tracks moved to Metal3, with vss Metal4 over every gap, and the worst bit line is now 0.011 fF off
+its share (extraction of layout/cdac.py at 12 and 2 fingers).
+
+Mid-node parasitics far above the estimate
+------------------------------------------
+
+The schematic carried 8.5 fF on each mid node. The extraction gave 73 fF to vss: TopMetal1 is 2 um
+thick, so a mid strap beside its vss track at 1.64 um and a mid top plate beside a fence take about
+80 aF per um of edge, and the bridge's Metal5 plate sits inside its guard ring. With a 4-finger comb
+(1.8 fF from mid to top) the extracted boundary steps at 1.08 V, slow, -40 C read 2.18 to 2.23 LSB,
+a step error of 1.23 LSB. We took the fences out of the mid columns except above and below the
+bridges (65 fF), and the comb now has 12 Cc fingers of 1 um overlap and 2 vss fingers: 5.7 fF
+from mid to top and 70 fF from mid to vss, with a step error of 0.022 LSB at the slow corner,
+0.015 LSB at typical and 0.020 LSB at the fast corner (``cdac_steps`` on the extracted array, no
+mismatch).
+
+The top nodes also carry about 100 fF each in the extraction, so the DAC's differential swing at the
+top plates at typical is 1.20 V from code 0 to code 255, against 1.40 V for the units alone. Half an
+LSB at the comparator input is then about 2.4 mV.
