@@ -173,3 +173,13 @@ mismatch).
 The top nodes also carry about 100 fF each in the extraction, so the DAC's differential swing at the
 top plates at typical is 1.20 V from code 0 to code 255, against 1.40 V for the units alone. Half an
 LSB at the comparator input is then about 2.4 mV.
+
+First DRC of the drawn array
+----------------------------
+
+The kit's deck found three slips in the first drawing: the via pairs on the 0.7 um tracks were 0.20
+um apart against 0.22 um (V3.b, V4.b), and the TopVia1s at the ends of the vss tracks and on the
+fences had 0.2 to 0.32 um of TopMetal1 round them against 0.42 um (TV1.d). Later the vss lines
+beside the bit buses got their Via4 pair beside their strap rather than on it (V4.c1), which also
+left them floating, and the parasitic reader refused the netlist for its stray net. All are fixed in
+the script.
