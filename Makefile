@@ -4,12 +4,14 @@ PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/acabridge.toml
+CONFIGS := signoff/cdac.toml $(CONFIG) signoff/crossings.toml
 TYPICAL := tt_1p20V_27C
+LAYOUT := build/layout/cdac.gds
 
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim tables sim test pytest signoff crossings clean
+.PHONY: all venv cosim layout plot tables sim test pytest signoff crossings clean
 
 all: cosim
 
@@ -17,7 +19,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 	touch $@
 
 # Verilator library for d_cosim
@@ -36,16 +38,25 @@ $(COSIM): $(RTL)
 tables:
 	python3 scripts/tables.py --out tables
 
+# the CDAC array, redrawn on every call because it takes a second
+layout: venv
+	python3 layout/cdac.py --out $(LAYOUT)
+
+# picture of the array, with KLayout's Python module
+plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/cdac_layout.png
+
 # whole circuit at typical, the eight codes of the input set
-sim: venv cosim
+sim: venv cosim layout
 	signoff sim $(CONFIG) adc --corner $(TYPICAL)
 
 pytest: venv cosim
 	python3 -m pytest -q tests
 
-signoff: venv cosim
-	signoff run $(CONFIG)
-	signoff run signoff/crossings.toml
+# every configuration runs, and any failure fails the target
+signoff: venv cosim layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Short benches at the supply and temperature crossings that the locked corners leave out, and at the
 # passive crossings of signoff/crossings.toml. Outside CI; each crossing's figures go to
@@ -53,7 +64,7 @@ signoff: venv cosim
 SHORT_BENCHES := tg_switch cdac_settling cdac_tracking cdac_drift cdac_steps comparator_decision comparator_offset
 JOBS ?= 3
 
-crossings: venv cosim
+crossings: venv cosim layout
 	mkdir -p build/crossings
 	status=0; \
 	run() { name=$$1; shift; signoff sim "$$@" $(SHORT_BENCHES) --samples 0 -j $(JOBS) \
