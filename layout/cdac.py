@@ -6,6 +6,13 @@ from pathlib import Path
 import gdstk
 
 # SG13G2 layers (layer, datatype)
+ACTIV = (1, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
 METAL3 = (30, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -43,6 +50,14 @@ ROWS = 10
 # Metal5 guard ring around every bottom plate
 GUARD_SPACE = 0.3
 GUARD_WIDTH = 1.0
+
+# substrate tap ring under the outer guard: Activ and Metal1 inset from the guard's edges
+TAP_INSET = 0.1
+PSD_ENCLOSURE = 0.1
+CONT_SIZE = 0.16
+CONT_PITCH = 0.5
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
 
 # bit tracks on Metal3 under each column, by rank (8 units, 4, 2, single)
 TRACK_STARTS = (0.5, 1.6, 2.7, 3.8)
@@ -157,6 +172,36 @@ def draw_unit(cell, x, y):
             rect(cell, VMIM, x + vx, y + vy, x + vx + VMIM_SIZE, y + vy + VMIM_SIZE)
 
 
+def draw_stack(cell, x, y):
+    """Via1 to Via4, two by two, from the tap's Metal1 up to the guard's Metal5, centred on (x, y)."""
+    half = VIA_SIZE + VIA_SPACE / 2
+    pad = half + TAP_INSET
+    for layer in (METAL2, METAL3, METAL4):
+        rect(cell, layer, x - pad, y - pad, x + pad, y + pad)
+    for layer in (VIA1, VIA2, VIA3, VIA4):
+        for vx in (x - half, x + VIA_SPACE / 2):
+            for vy in (y - half, y + VIA_SPACE / 2):
+                rect(cell, layer, vx, vy, vx + VIA_SIZE, vy + VIA_SIZE)
+
+
+def draw_tap(cell, x0, y0, x1, y1, horizontal):
+    """One side of the tap ring: pSD over Activ, a row of contacts and Metal1 over them."""
+    rect(cell, PSD, x0 - PSD_ENCLOSURE, y0 - PSD_ENCLOSURE, x1 + PSD_ENCLOSURE, y1 + PSD_ENCLOSURE)
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, METAL1, x0, y0, x1, y1)
+    width = y1 - y0 if horizontal else x1 - x0
+    length = x1 - x0 if horizontal else y1 - y0
+    count = int((length - width) / CONT_PITCH) + 1
+    first = round((length - (count - 1) * CONT_PITCH - CONT_SIZE) / 2, 2)
+    across = (width - CONT_SIZE) / 2
+    for index in range(count):
+        along = first + index * CONT_PITCH
+        if horizontal:
+            rect(cell, CONT, x0 + along, y0 + across, x0 + along + CONT_SIZE, y0 + across + CONT_SIZE)
+        else:
+            rect(cell, CONT, x0 + across, y0 + along, x0 + across + CONT_SIZE, y0 + along + CONT_SIZE)
+
+
 def draw_stub(cell, x, y, side, reach=TM1_SPACE):
     if side > 0:
         rect(cell, TOPMETAL1, x + TOP_PLATE[1], y + STUB[0], x + TOP_PLATE[1] + reach, y + STUB[1])
@@ -251,6 +296,26 @@ def build(cc_fingers, vss_fingers):
                  x + UNIT + ring, row_y(grid_row + 1) - BOTTOM_ENCLOSURE - GUARD_SPACE)
     for y in (array_bottom, array_top - GUARD_WIDTH):
         rect(cell, METAL5, array_left, y, array_right, y + GUARD_WIDTH)
+
+    # Substrate taps under the outer guard, so that the substrate is vss. The stacks sit in the
+    # channels and between rows, clear of the Metal3 bit tracks that cross the bottom side.
+    tap = GUARD_WIDTH - 2 * TAP_INSET
+    tap_left, tap_right = array_left + TAP_INSET, array_right - TAP_INSET
+    tap_bottom, tap_top = array_bottom + TAP_INSET, array_top - TAP_INSET - tap
+    for y in (tap_bottom, tap_top):
+        draw_tap(cell, tap_left, y, tap_right, y + tap, True)
+    for x in (tap_left, tap_right - tap):
+        draw_tap(cell, x, tap_bottom + tap, x + tap, tap_top, False)
+
+    middle = GUARD_WIDTH / 2
+    across = [array_left + middle, array_right - middle]
+    across += [column_x(channel) + (UNIT + PITCH_X) / 2 for channel in range(COLUMNS - 1)]
+    for x in across:
+        draw_stack(cell, x, array_bottom + middle)
+        draw_stack(cell, x, array_top - middle)
+    for grid_row in range(ROWS - 1):
+        for x in across[:2]:
+            draw_stack(cell, x, row_y(grid_row) + (UNIT + PITCH_Y) / 2)
 
     # Metal5 sheet under every top-node track, out to the guard beside it. Without it a bit track
     # couples to the strap across the open channel, 0.2 to 0.4 fF a track in the extraction.

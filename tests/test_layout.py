@@ -79,6 +79,12 @@ def shapes(cell, layer):
     return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
 
 
+def inside(inner, outer, margin):
+    (x0, y0), (x1, y1) = inner
+    (u0, v0), (u1, v1) = outer
+    return min(x0 - u0, y0 - v0, u1 - x1, v1 - y1) >= margin - 1e-9
+
+
 def test_hundred_identical_units(cdac, drawn):
     mims = shapes(drawn, cdac.MIM)
     assert len(mims) == 100
@@ -104,3 +110,19 @@ def test_trims_change_only_the_combs(cdac):
     # two combs each: 16 more Cc lines, and five vss lines where there were none
     assert len(shapes(more, cdac.METAL5)) - len(shapes(fewer, cdac.METAL5)) == 2 * 16 + 2 * 5
     assert shapes(more, cdac.MIM) == shapes(fewer, cdac.MIM)
+
+
+def test_substrate_taps_ring_the_array(cdac, drawn):
+    taps = shapes(drawn, cdac.ACTIV)
+    assert len(taps) == 4
+    left, bottom = min(x0 for (x0, _), _ in taps), min(y0 for (_, y0), _ in taps)
+    right, top = max(x1 for _, (x1, _) in taps), max(y1 for _, (_, y1) in taps)
+    for (x0, y0), (x1, y1) in shapes(drawn, cdac.MIM):
+        assert left < x0 and x1 < right and bottom < y0 and y1 < top
+
+    implants = shapes(drawn, cdac.PSD)
+    assert all(any(inside(tap, implant, 0.03) for implant in implants) for tap in taps)
+    contacts = shapes(drawn, cdac.CONT)
+    assert len(contacts) > 1000
+    assert all(any(inside(contact, tap, 0.07) for tap in taps) for contact in contacts)
+    assert len(shapes(drawn, cdac.VIA1)) == len(shapes(drawn, cdac.VIA2)) > 0
