@@ -275,3 +275,49 @@ fences had 0.2 to 0.32 um of TopMetal1 round them against 0.42 um (TV1.d). Later
 beside the bit buses got their Via4 pair beside their strap rather than on it (V4.c1), which also
 left them floating, and the parasitic reader refused the netlist for its stray net. All are fixed in
 the script.
+
+Floating substrate under the array
+----------------------------------
+
+The drawn array had no substrate tap, so Magic gave the substrate a node of its own,
+``untied_substrate``, with 172 fF to vss and 198 fF to the signal nets: 15.7 fF from top_p, 13.0 fF
+from top_n, 10.7 and 12.4 fF from mid_p and mid_n, 12 to 14 fF from bits 7 and 3, and 5 to 10 fF from
+the smaller bits. The netlist held that node at ground only through a 1 mΩ resistor to node 0. Left
+floating, it couples every bit line to both top nodes in series, about 0.5 fF from bit 7 to a top
+node (0.2 LSB), which silicon does not do because taps hold the substrate at vss.
+
+A ptap ring now runs under the outer Metal5 guard. It is 0.8 um of Activ in pSD with a row of
+contacts at 0.5 um pitch and Metal1 over it, and 40 via stacks (Via1 to Via4, two by two) tie it to
+the guard. The stacks sit in the channels and between rows, so none meets a Metal3 bit track where
+the tracks cross the bottom side. Magic now merges the substrate with vss, and the extracted netlist
+has no substrate node. Each net's substrate capacitance has moved onto vss, and the ring adds 0.06 to
+0.08 fF where it passes under the tracks and straps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To substrate before
+     - To vss before
+     - To vss with the taps
+   * - top_p
+     - 15.7 fF
+     - 83.7 fF
+     - 99.5 fF
+   * - top_n
+     - 13.0 fF
+     - 82.4 fF
+     - 95.4 fF
+   * - mid_p
+     - 10.7 fF
+     - 59.5 fF
+     - 70.3 fF
+   * - mid_n
+     - 12.4 fF
+     - 59.1 fF
+     - 71.6 fF
+
+The capacitances between signal nets did not change: 5.82 fF between the top nodes, 5.75 and 5.85 fF
+from each mid node to its top node, 3.02 fF between the mid nodes, and 0.011 fF for the worst bit
+line off its share (term to its top node). ``cdac_steps`` on the extracted array at 1.08 V, slow,
+-40 C reads steps of 1.027, 1.000 and 0.997 LSB at codes 112, 128 and 144, a step error of 0.027 LSB.
