@@ -63,8 +63,8 @@ xbuf_reset1 top_reset_n reset_mid vdd vss buffer wn=0.5u wp=1u
 xbuf_reset2 reset_mid switch_on_n vdd vss buffer wn=0.6u wp=3u
 xsw_topp top_p vcm_top switch_on_n vdd vss top_switch
 xsw_topn top_n vcm_top switch_on_n vdd vss top_switch
-* The compensation capacitor in the cdac is sized for this 4 um mid switch (2.25 fF of drain
-* capacitance at 0.60 V, 1.08 V, ss, -40 C).
+* The drawn array's compensation comb is trimmed with this 4 um mid switch in place (2.25 fF of
+* drain capacitance at 0.60 V, 1.08 V, ss, -40 C).
 xsw_midp mid_p vcm_mid switch_on_n vdd vss top_switch w=4u l=0.13u
 xsw_midn mid_n vcm_mid switch_on_n vdd vss top_switch w=4u l=0.13u
 

@@ -321,3 +321,35 @@ The capacitances between signal nets did not change: 5.82 fF between the top nod
 from each mid node to its top node, 3.02 fF between the mid nodes, and 0.011 fF for the worst bit
 line off its share (term to its top node). ``cdac_steps`` on the extracted array at 1.08 V, slow,
 -40 C reads steps of 1.027, 1.000 and 0.997 LSB at codes 112, 128 and 144, a step error of 0.027 LSB.
+
+Tracking short on the extracted array
+-------------------------------------
+
+The top switch was sized at 24 um on the schematic, where each top node carried an estimated 11 fF
+of wiring. The extracted array puts about 100 fF on each top node (the straps, their vss shields and
+the TopMetal2 bus), which slows the reset of the top plates. ``cdac_tracking`` at 1.32 V, slow,
+-40 C on the extracted array read 0.147 LSB against 0.1 LSB. The same extra capacitance dilutes the
+switch's turn-off step, so the drift at 1.08 V, fast, 105 C fell from 0.043 to 0.020 LSB and left
+room for a wider switch. One run of each bench at each width gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top switch
+     - Tracking, 1.32 V, slow, -40 C
+     - Drift, 1.08 V, fast, 105 C
+   * - 24 um
+     - 0.147 LSB
+     - 0.020 LSB
+   * - 30 um
+     - 0.021 LSB
+     - 0.024 LSB
+   * - 32 um
+     - 0.005 LSB
+     - 0.026 LSB
+   * - 34 um
+     - 0.005 LSB
+     - 0.028 LSB
+
+The top switch is now 32 um at L 0.26 um. With it, the whole converter at 1.08 V, fast, 105 C
+returns the ideal codes and keeps its nodes 128 mV below the supply.
