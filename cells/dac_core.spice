@@ -73,58 +73,58 @@ xsw_midn mid_n vcm_mid switch_on_n vdd vss top_switch w=4u l=0.13u
 * never has both devices on while it moves between the references.
 xbuf_pg_p7 p_on_n_p7 pg_p7 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p7 n_on_p7 ng_p7 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p7 pg_p7 ng_p7 bot_p7 vrefp vrefn vdd vss driver units=8
+xdrv_p7 pg_p7 ng_p7 bot_p7 vrefp vrefn vdd vss driver units=8 wiring=115f
 xbuf_pg_p6 p_on_n_p6 pg_p6 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p6 n_on_p6 ng_p6 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p6 pg_p6 ng_p6 bot_p6 vrefp vrefn vdd vss driver units=4
+xdrv_p6 pg_p6 ng_p6 bot_p6 vrefp vrefn vdd vss driver units=4 wiring=104f
 xbuf_pg_p5 p_on_n_p5 pg_p5 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p5 n_on_p5 ng_p5 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p5 pg_p5 ng_p5 bot_p5 vrefp vrefn vdd vss driver units=2
+xdrv_p5 pg_p5 ng_p5 bot_p5 vrefp vrefn vdd vss driver units=2 wiring=93f
 xbuf_pg_p4 p_on_n_p4 pg_p4 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p4 n_on_p4 ng_p4 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p4 pg_p4 ng_p4 bot_p4 vrefp vrefn vdd vss driver units=1
+xdrv_p4 pg_p4 ng_p4 bot_p4 vrefp vrefn vdd vss driver units=1 wiring=50f
 xbuf_pg_p3 p_on_n_p3 pg_p3 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p3 n_on_p3 ng_p3 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p3 pg_p3 ng_p3 bot_p3 vrefp vrefn vdd vss driver units=8
+xdrv_p3 pg_p3 ng_p3 bot_p3 vrefp vrefn vdd vss driver units=8 wiring=119f
 xbuf_pg_p2 p_on_n_p2 pg_p2 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p2 n_on_p2 ng_p2 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p2 pg_p2 ng_p2 bot_p2 vrefp vrefn vdd vss driver units=4
+xdrv_p2 pg_p2 ng_p2 bot_p2 vrefp vrefn vdd vss driver units=4 wiring=111f
 xbuf_pg_p1 p_on_n_p1 pg_p1 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p1 n_on_p1 ng_p1 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p1 pg_p1 ng_p1 bot_p1 vrefp vrefn vdd vss driver units=2
+xdrv_p1 pg_p1 ng_p1 bot_p1 vrefp vrefn vdd vss driver units=2 wiring=92f
 xbuf_pg_p0 p_on_n_p0 pg_p0 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_p0 n_on_p0 ng_p0 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_p0 pg_p0 ng_p0 bot_p0 vrefp vrefn vdd vss driver units=1
+xdrv_p0 pg_p0 ng_p0 bot_p0 vrefp vrefn vdd vss driver units=1 wiring=51f
 xbuf_pg_pt term_p_on_n_p pg_pt vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_pt term_n_on_p ng_pt vdd vss buffer wn=0.6u wp=0.3u
-xdrv_pt pg_pt ng_pt term_p vrefp vrefn vdd vss driver units=1
+xdrv_pt pg_pt ng_pt term_p vrefp vrefn vdd vss driver units=1 wiring=50f
 xbuf_pg_n7 p_on_n_n7 pg_n7 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n7 n_on_n7 ng_n7 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n7 pg_n7 ng_n7 bot_n7 vrefp vrefn vdd vss driver units=8
+xdrv_n7 pg_n7 ng_n7 bot_n7 vrefp vrefn vdd vss driver units=8 wiring=115f
 xbuf_pg_n6 p_on_n_n6 pg_n6 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n6 n_on_n6 ng_n6 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n6 pg_n6 ng_n6 bot_n6 vrefp vrefn vdd vss driver units=4
+xdrv_n6 pg_n6 ng_n6 bot_n6 vrefp vrefn vdd vss driver units=4 wiring=104f
 xbuf_pg_n5 p_on_n_n5 pg_n5 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n5 n_on_n5 ng_n5 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n5 pg_n5 ng_n5 bot_n5 vrefp vrefn vdd vss driver units=2
+xdrv_n5 pg_n5 ng_n5 bot_n5 vrefp vrefn vdd vss driver units=2 wiring=93f
 xbuf_pg_n4 p_on_n_n4 pg_n4 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n4 n_on_n4 ng_n4 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n4 pg_n4 ng_n4 bot_n4 vrefp vrefn vdd vss driver units=1
+xdrv_n4 pg_n4 ng_n4 bot_n4 vrefp vrefn vdd vss driver units=1 wiring=50f
 xbuf_pg_n3 p_on_n_n3 pg_n3 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n3 n_on_n3 ng_n3 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n3 pg_n3 ng_n3 bot_n3 vrefp vrefn vdd vss driver units=8
+xdrv_n3 pg_n3 ng_n3 bot_n3 vrefp vrefn vdd vss driver units=8 wiring=119f
 xbuf_pg_n2 p_on_n_n2 pg_n2 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n2 n_on_n2 ng_n2 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n2 pg_n2 ng_n2 bot_n2 vrefp vrefn vdd vss driver units=4
+xdrv_n2 pg_n2 ng_n2 bot_n2 vrefp vrefn vdd vss driver units=4 wiring=111f
 xbuf_pg_n1 p_on_n_n1 pg_n1 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n1 n_on_n1 ng_n1 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n1 pg_n1 ng_n1 bot_n1 vrefp vrefn vdd vss driver units=2
+xdrv_n1 pg_n1 ng_n1 bot_n1 vrefp vrefn vdd vss driver units=2 wiring=92f
 xbuf_pg_n0 p_on_n_n0 pg_n0 vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_n0 n_on_n0 ng_n0 vdd vss buffer wn=0.6u wp=0.3u
-xdrv_n0 pg_n0 ng_n0 bot_n0 vrefp vrefn vdd vss driver units=1
+xdrv_n0 pg_n0 ng_n0 bot_n0 vrefp vrefn vdd vss driver units=1 wiring=51f
 xbuf_pg_nt term_p_on_n_n pg_nt vdd vss buffer wn=0.3u wp=1.2u
 xbuf_ng_nt term_n_on_n ng_nt vdd vss buffer wn=0.6u wp=0.3u
-xdrv_nt pg_nt ng_nt term_n vrefp vrefn vdd vss driver units=1
+xdrv_nt pg_nt ng_nt term_n vrefp vrefn vdd vss driver units=1 wiring=50f
 
 * capacitor array
 xdac top_p top_n mid_p mid_n

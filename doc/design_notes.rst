@@ -353,3 +353,19 @@ room for a wider switch. One run of each bench at each width gave:
 
 The top switch is now 32 um at L 0.26 um. With it, the whole converter at 1.08 V, fast, 105 C
 returns the ideal codes and keeps its nodes 128 mV below the supply.
+
+Bit lines heavier than the driver sizing assumed
+------------------------------------------------
+
+The drivers were sized for the units they drive and an estimated 3 to 10 fF of bit line. The
+extracted array gives every bit line 50 to 120 fF of its own (the Metal5 plates' substrate
+capacitance, the Metal3 tracks under their vss shields and the Metal4 buses, which are the same
+length for every bit), so a single-unit bit drives 2.3 units of load rather than one. ``make
+crossings`` on the extracted array found bit 4 0.16 LSB from its final value 4 ns after its edge at
+1.08 V, slow, 105 C (0.19 LSB with slow devices and best-case passives, 0.11 LSB at 1.32 V, slow,
+105 C), against 0.1 LSB. The unsettled bit also read as 0.057 LSB of drift on the MSB trial there,
+because the drift is taken from 4.5 ns after the trial's edge.
+
+The driver now takes the bit line's extracted wiring as a parameter beside its units, and its widths
+scale with the sum. At 1.08 V, slow, 105 C the worst bit settles to 0.021 LSB and the drift is
+0.004 LSB, and every driver keeps at least 68 ps between its gates.

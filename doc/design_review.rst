@@ -40,7 +40,8 @@ bench of ``signoff/acabridge.toml``, and a row is one of its ``[[spec]]`` rows.
      - high
      - The LSB half no longer samples, and the mid reset level is a divider tap chosen to keep the
        mid node below VDD + 0.2 V at 1.08 V.
-     - The ``adc`` run prints the largest mid-node voltage at every corner (row ``mid_headroom``).
+     - The ``adc`` run prints the highest top and mid node at every corner, and row ``node_peak``
+       holds it at least 60 mV below VDD (see DR12).
        The ``cdac_drift`` run samples ±800 mV, holds the MSB trial for 40 ns and prints the
        top-plate drift.
    * - DR4
@@ -89,10 +90,10 @@ bench of ``signoff/acabridge.toml``, and a row is one of its ``[[spec]]`` rows.
        CI run.
 
 Cases from a second reading of the architecture
----------------------------------------
+-----------------------------------------------
 
-A second reading of the architecture and the specification, with no simulation, raised four more cases. Each
-was run at the smallest scale that shows it.
+A second reading of the architecture and the specification, with no simulation, raised four more
+cases. Each was run at the smallest scale that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +116,12 @@ was run at the smallest scale that shows it.
      - At 1.08 V, fast, 105 C a top plate rises above the supply on the MSB trial, and its off PMOS
        reset switch leaks charge that depends on the signal. No locked corner pairs 1.08 V with
        fast devices and 105 C.
-     - Held. The ``cdac_drift`` run at that crossing drifts 2.3 LSB over the 40 ns MSB trial at
-       ±800 mV, against 0.044 LSB at the locked fast corner. The whole converter still returns
-       the ideal codes of the input set there, whose ends are 22 mV inside full scale.
-     - Still open. Row ``top_plate_drift_low_supply_hot`` prints the figure and stands in the open
-       items. The fix (a lower top-plate common mode within the preamp's headroom, or a reset
-       switch that can be held off above the supply) changes the architecture and comes with the closing of
-       the corners.
+     - Held. The ``cdac_drift`` run at that crossing drifted 2.3 LSB over the 40 ns MSB trial at
+       ±800 mV, against 0.044 LSB at the locked fast corner.
+     - Fixed by the lower common mode of DR11 and DR12 (vcm_top 0.65 V, vcm_mid 0.60 V). Row
+       ``top_plate_drift_low_supply_hot`` (at most 0.05 LSB) is met, and the same row runs at 1.08 V,
+       slow, 105 C (``top_plate_drift_slow_hot``) and 1.32 V, slow, -40 C
+       (``top_plate_drift_high_supply_cold``).
    * - 3
      - Routed logic adds clock-tree, flop and output delay before the gate buffers, which eats into
        the 5 ns in which the DAC settles, and output skew can exceed the break-before-make gap.
@@ -133,7 +133,66 @@ was run at the smallest scale that shows it.
    * - 4
      - Once the CDAC is drawn, its schematic loses the compensation capacitor and the wire loads,
        so the mismatch row would judge an array without them.
-     - Not built yet, since the CDAC has no layout. Today the cell carries both, and the
-       ``cdac_steps`` run sees them.
-     - Listed as open. When the array is drawn, the ``cdac_steps`` deck carries the extracted
-       mid-node wiring and the drawn compensation at the top and mid ports.
+     - Held for the schematic, which now holds the units alone because LVS compares the layout with it.
+     - Closed. The converter's configuration names the drawn array, so every bench, ``cdac_steps``
+       and its 30 mismatch samples included, simulates the extracted netlist with its wiring and its
+       drawn compensation comb. Each cap_cmim stays a device of its own there and draws its own
+       mismatch.
+
+Second review: the revised common mode and the CDAC layout
+----------------------------------------------------------
+
+The first cut drifted 2.3 LSB at 1.08 V, fast, 105 C, because its top plates rose above the supply.
+The architecture then moved vcm_top to 0.65 V and vcm_mid to 0.60 V and gained a layout section. A
+second review read the revised architecture with the first-cut cells and benches, by hand, and kept
+four faults. A run named here is a bench of ``signoff/acabridge.toml`` unless the row says
+``signoff/cdac.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - Mid and top straps side by side in shared columns add 1 to 2 fF of mid-to-top coupling, which
+       acts as extra compensation (-0.4 to -0.8 LSB of step error), and a comb that only adds
+       coupling can't take it back.
+     - high
+     - Each side's top-node and mid-node units take columns of their own, a vss strap runs between
+       neighbouring straps of different nets, and the layout script carries two trims of either sign
+       (Metal5 combs from each mid node to its top node and to vss). The trims are set from the
+       extracted steps at 1.08 V, slow, -40 C.
+     - Row ``bridge_step_extracted`` (``cdac_extracted`` at every corner, at most 0.25 LSB). The
+       ``cdac_parasitics`` bench of ``signoff/cdac.toml`` prints the extracted mid-to-top and
+       mid-to-vss capacitances of each side.
+   * - DR10
+     - A capacitance from a bit line straight to a top node counts at MSB weight (0.42 LSB per fF),
+       and the bridge's Metal5 plate on the top node in the middle of the array sat beside driven
+       plates.
+     - high
+     - The bridge is turned, with its Metal5 plate on the mid node. Bit lines run on Metal3 under
+       vss Metal4 at the gaps, and a vss Metal5 sheet lies under every top-node track.
+     - Row ``bit_line_to_top`` of ``signoff/cdac.toml`` (at most 0.1 fF, from the extracted
+       netlist) and row ``bridge_step_extracted``.
+   * - DR11
+     - The preamp headroom was taken at vcm_top rather than at the plate level of a decision, and
+       the first-cut tail (gm/ID about 11) left 35 mV against the 50 mV budget. The comparator
+       benches held their inputs at 0.85 V.
+     - medium
+     - The tail and its diode are redrawn at gm/ID of about 21, the headroom is taken at the plate
+       level of each decision with body effect, and the comparator benches take their input level
+       from the divider's top tap less the conversion shift.
+     - Row ``preamp_headroom`` on the ``adc`` run at 1.08 V, slow, -40 C (at least 50 mV). Rows
+       ``decision_time``, ``offset`` and ``offset_low_supply`` at the new input level.
+   * - DR12
+     - Keeping a plate 40 mV below VDD still drifts about 0.06 LSB at 1.08 V, fast, 105 C, over the
+       0.05 LSB budget, so the node-peak bound and the drift bound disagreed.
+     - medium
+     - Every top and mid node peaks at least 60 mV below VDD at 1.08 V, the turn-off step counted.
+     - Rows ``node_peak`` (every corner) and ``node_peak_low_supply_hot`` (1.08 V, fast, 105 C) on
+       the ``adc`` run. Rows ``top_plate_drift_low_supply_hot`` and ``top_plate_drift_slow_hot`` on
+       the ``cdac_drift`` run.
