@@ -6,7 +6,8 @@ MSB half of a 4+4 split-array capacitor DAC. A compensation capacitor across the
 bridge-boundary steps true, a resistively loaded NMOS preamplifier and a StrongARM latch with an SR
 latch compare the two top plates, and synchronous SAR logic sets one bit per cycle of a 100 MHz bit
 clock. Full scale is 1.6 V differential between references of 1.0 V and 0.2 V, so one LSB is 6.25 mV,
-and the output is straight binary.
+and the output is straight binary. The capacitor array is drawn, and every bench simulates its
+extracted netlist.
 
 ```
  vinp ──TG──┐                             ┌─────────── comparator ───────────┐
@@ -14,55 +15,109 @@ and the output is straight binary.
  vinn ──TG──┤   cdac_n  bridge, LSB  top_n                 ▲ clk_cmp         │          │
             │       ▲ drivers on vrefp and vrefn     ▲ top and mid reset switches       ▼
             │       └──────── gate buffers ◄──────────────────── sar_logic ◄── clk, rst_n
- vrefp, vrefn ── vcm_divider (vcm_top 0.85 V, vcm_mid)        data[7:0], valid ──►
+ vrefp, vrefn ── vcm_divider (vcm_top 0.65 V, vcm_mid 0.60 V)   data[7:0], valid ──►
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/acabridge.toml` of commit 2c087a5 on a clean
-clone, on the schematic netlists (cells with junction areas and estimated wire loads, no layout). The
-worst value over the locked corners is given, with the corner that gave it: typical is 1.2 V, 27 C,
-slow is 1.08 V, -40 C with worst-case passives, fast is 1.32 V, 105 C with best-case passives. No
-figure comes from an extracted layout or from the model yet.
+Every figure below comes from one `.ci/run` of commit e66a3d2 on a clean clone, which ran `signoff run`
+on the three configurations in `signoff/`. The CDAC array is its extracted layout (Magic,
+capacitance only) in every bench, and every other block is its schematic, with junction areas and
+estimated wire loads. The worst value over the locked corners is given, with the corner that gave it:
+typical is 1.2 V, 27 C, slow is 1.08 V, -40 C with worst-case passives, fast is 1.32 V, 105 C with
+best-case passives. No figure comes from the model yet.
 
 | Row of the specification | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Codes of the input set, offset removed, typical | at most 1 LSB | 0 LSB (codes 3, 111, 112, 127, 128, 143, 144, 252) | typical | `adc` |
-| Codes of the input set, offset removed, every corner | at most 1 LSB | 0 LSB | all three | `adc` |
-| Bridge-boundary step, 30 mismatch samples | at most 0.5 LSB | 0.25 LSB | slow, sample 8 | `cdac_steps` |
-| ADC offset, \|mean\| + 3 sigma, 30 samples | at most 25 mV | 11.7 mV | typical | `comparator_offset` |
-| Comparator decision, 3.1 mV | at most 3 ns | 0.74 ns | slow | `comparator_decision` |
-| Analog and reference power | at most 400 uW | 188 uW, of which TG gate buffers 25 uW | typical | `adc` |
-| Offset sigma (stretch) | at most 4 mV | 3.86 mV | typical | `comparator_offset` |
-| Bridge-boundary step, extracted | at most 0.25 LSB | not built yet | | |
-| Codes with the extracted CDAC | at most 1 LSB | not built yet | | |
+| Codes of the input set, offset removed, every corner | at most 1 LSB | 0 LSB, the ideal codes at every corner | all three | `adc` |
+| Codes with the extracted CDAC | at most 1 LSB | 0 LSB, the ideal codes at every corner | all three | `adc_extracted` |
+| Bridge-boundary step, extracted | at most 0.25 LSB | 0.026 LSB | slow | `cdac_extracted` |
+| Bridge-boundary step, 30 mismatch samples | at most 0.5 LSB | 0.17 LSB | slow, sample 13 | `cdac_steps` |
+| ADC offset, \|mean\| + 3 sigma, 30 samples | at most 25 mV | 12.0 mV | typical | `comparator_offset` |
+| Comparator decision, 3.1 mV | at most 3 ns | 0.72 ns | slow | `comparator_decision` |
+| Analog and reference power | at most 400 uW | 189 uW, of which TG gate buffers 25 uW | typical | `adc` |
+| Offset sigma (stretch) | at most 4 mV | 3.96 mV | typical | `comparator_offset` |
 | SNDR near Nyquist, model (48 dB stretch) | at least 46 dB | not built yet | | |
 | Model agreement | at most 1 LSB | not built yet | | |
 | Logic bench, reset test, slack, routing | | not built yet | | |
 
-The converter's own rows hold the architecture's budgets and the design review's cases:
+The converter's own rows hold the architecture's budgets, the design review's cases and the crossed
+corners that the locked corners leave out:
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Raw codes off ideal, typical | 0 | 0 | typical | `adc` |
-| Bit weights against binary | at most 25 % | 2.6 % | slow | `adc` |
+| Bit weights against binary | at most 25 % | 2.5 % | typical | `adc` |
 | Driver with both devices on | 0 ns | 0 ns | all three | `adc` |
 | MSB or termination driver on while tracking | 0 ns | 0 ns | all three | `adc` |
-| Break-before-make at F0 | at least 0.1 ns | 0.152 ns | fast | `adc` |
-| Mid node below VDD + 0.2 V | margin at least 0 V | 0.116 V | slow | `adc` |
-| Sampling time-constant spread, 0.2 V to 1.0 V | at most 120 ps | 104 ps | slow | `tg_switch` |
-| DAC settling 4 ns after a driver edge | at most 0.1 LSB | 0.056 LSB | fast | `cdac_settling` |
-| Top-plate sampling error at F1 | at most 0.1 LSB | 0.004 LSB | typical | `cdac_tracking` |
-| Top-plate drift over a 40 ns MSB trial | at most 0.05 LSB | 0.044 LSB | fast | `cdac_drift` |
-| The same at 1.08 V, fast, 105 C | at most 0.05 LSB | 2.3 LSB, missed and open | fast at 1.08 V | `cdac_drift` |
+| Break-before-make at F0 | at least 0.1 ns | 0.147 ns | fast | `adc` |
+| Top and mid node peak below VDD | at least 60 mV | 123 mV | slow | `adc` |
+| The same at 1.08 V, fast, 105 C | at least 60 mV | 128 mV | fast at 1.08 V | `adc` |
+| Preamp headroom at a decision | at least 50 mV | 110 mV | slow | `adc` |
+| Sampling time-constant spread, 0.2 V to 1.0 V | at most 120 ps | 114 ps | slow | `tg_switch` |
+| DAC settling 4 ns after a driver edge | at most 0.1 LSB | 0.012 LSB | typical | `cdac_settling` |
+| The same at 1.08 V, slow, 105 C | at most 0.1 LSB | 0.021 LSB | slow at 105 C | `cdac_settling` |
+| Top-plate sampling error at F1 | at most 0.1 LSB | 0.036 LSB | fast | `cdac_tracking` |
+| The same at 1.32 V, slow, -40 C | at most 0.1 LSB | 0.005 LSB | slow at 1.32 V | `cdac_tracking` |
+| Top-plate drift over a 40 ns MSB trial | at most 0.05 LSB | 0.009 LSB | fast | `cdac_drift` |
+| The same at 1.08 V, fast, 105 C | at most 0.05 LSB | 0.027 LSB | fast at 1.08 V | `cdac_drift` |
+| The same at 1.08 V, slow, 105 C | at most 0.05 LSB | 0.004 LSB | slow at 105 C | `cdac_drift` |
+| The same at 1.32 V, slow, -40 C | at most 0.05 LSB | 0.0005 LSB | slow at 1.32 V | `cdac_drift` |
+| ADC offset, \|mean\| + 3 sigma, 30 samples, slow | at most 25 mV | 12.3 mV | slow | `comparator_offset` |
 
-The sampling time constant at 1.08 V, slow, -40 C runs from 526 ps to 631 ps over the input range,
-with its peak at 0.6 V, from the `tg_switch` bench on the schematic.
+The passive crossings (slow devices with best-case resistors and capacitors, fast devices with
+worst-case ones) are corners of `signoff/crossings.toml`, whose seven short rows were all met in the
+same run, the closest being a time-constant spread of 108 ps (slow devices, best-case passives) and an
+offset of 12.6 mV over 30 samples. The drawn array's own configuration, `signoff/cdac.toml`, passed
+DRC, LVS and extraction, and its worst bit line couples 0.011 fF to a top node beyond its units' own
+plate fringe, against 0.1 fF. Each supply and temperature crossing of every short bench is in
+[doc/crossings.rst](doc/crossings.rst), from one `make crossings`, all within their rows.
 
-One whole-circuit run (`adc`, about 1 us of transient with the logic in d_cosim) takes 3.3 minutes of
-one core at typical when run alone, and about 4 minutes while the rest of CI shares the machine. The
-whole CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 5 minutes 38 seconds
-on 8 cores.
+The comparator sees the DAC through about 100 fF of extracted wiring on each top node, so its input
+is about 14 % smaller than the top-plate charge alone would give. The thresholds do not move, because
+the input and the DAC share that attenuation, but the comparator's offset and noise count about 16 %
+more at the converter's input than the comparator rows state.
+
+One whole-circuit run with the extracted array (`adc`, about 1 us of transient with the logic in
+d_cosim) took 4.8 to 5.5 minutes of one core in CI, which ran seven such runs side by side. The whole
+CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 7 minutes 52 seconds on
+8 cores.
+
+## Common mode
+
+The top plates reset to vcm_top, 0.65 V, the 9/16 tap of a divider between the references, and the
+mid nodes to vcm_mid, 0.60 V, the 8/16 tap, so both are the same at every corner. The window for
+vcm_top at 1.08 V is narrow. Its floor is the preamp's headroom at 1.08 V, slow, -40 C, where the
+plate level at a decision must clear the input pair's gate-source voltage with body effect and the
+tail's saturation voltage (the tail runs at gm/ID of about 21). Its ceiling comes from the PMOS reset
+switches, whose gate and n-well sit at VDD while they are off. A plate moves up to 0.35 V above its
+reset level on the MSB trial, and within about 60 mV of VDD the off switch starts to conduct and the
+sampled charge drifts (2.3 LSB at 1.08 V, fast, 105 C with the first cut's 0.85 V). At 0.65 V the
+plates sit at 0.62 to 0.64 V on average at the decisions, and at 0.60 V in the first conversion
+after power-up, while the divider's decoupling is still charging. That first conversion sets the
+preamp headroom at the slow corner, 110 mV (a plate at 0.598 V less 0.415 V for the pair and 0.073 V
+for the tail). The highest top or mid node stays at least 123 mV below VDD at every corner.
+
+## Layout
+
+![The drawn CDAC array](doc/cdac_layout.png)
+
+`layout/cdac.py` draws the array with gdstk as a 10 x 10 grid of 5 um x 5 um cap_cmim units: the 64
+active units in the 8 x 8 core and a ring of 36 dummies tied to vss, with a substrate tap ring under
+the outer guard. Each side's top-node units and mid-node units take columns of their own (P top in
+columns 0 and 7, N top in 1 and 6, N mid in 2 and 5, P mid in 3 and 4), so every group and every bit
+of two or more units has its centroid at the array's centre. Each column has its own TopMetal1 strap,
+and a vss track runs between neighbouring straps of different nets. The bridge is turned, with its
+Metal5 plate on the mid node. Bit lines leave on Metal3 under vss Metal4 to buses of equal length
+below the array.
+
+Two Metal5 combs trim the bridge compensation: 12 fingers from each mid node to its top node and 2
+from each mid node to vss. They were set from the extracted boundary steps at 1.08 V, slow, -40 C,
+where one mid-to-top finger moves every step by about -0.11 LSB and one vss finger by +0.033 LSB.
+The extraction gives 5.7 and 5.8 fF from the mid nodes to their top nodes and 70 and 72 fF from the
+mid nodes to vss, and the steps read 1.026, 1.001 and 0.997 LSB at codes 112, 128 and 144 at the slow
+corner (`cdac_extracted` in the CI run above). The array is about 27,300 um2.
 
 ## Interface
 
@@ -91,13 +146,14 @@ the LSB half holds a preset (1000 on the P side, 0111 on the N side), so the thr
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with XSPICE and d_cosim, Verilator, GNU make, Python 3 with venv, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Two commands do all the set-up on a fresh machine:
+with XSPICE and d_cosim, Verilator, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and
+extraction), GNU make, Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. The venv takes
+pytest, numpy and gdstk from the package registry. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic library and runs the whole converter at typical (1.2 V, 27 C) on the input set, printing the eight codes and every figure of the run |
-| `make test` | builds everything from source, runs the Python tests, and runs `signoff run signoff/acabridge.toml` whole |
+| `make sim` | builds the logic library and the CDAC layout, and runs the whole converter at typical (1.2 V, 27 C) on the input set, printing the eight codes and every figure of the run |
+| `make test` | builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in `signoff/` (`cdac.toml`, `acabridge.toml`, `crossings.toml`) |
 
 `.ci/run` installs what it uses and calls `make test`, then prints the open items.
 
@@ -105,18 +161,22 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 check that failed is listed in `signoff/pending` with its reason. While the design is open, that list
 holds every row that is not met and every part of the specification that is not built yet.
 
-Other targets: `make tables` rebuilds the sizing tables, `make cosim` the d_cosim library, and
+Other targets: `make layout` draws the array into `build/layout/cdac.gds`, `make plot` redraws
+`doc/cdac_layout.png` (it needs `$PYTHON_EXE` with the klayout module), `make crossings` runs the
+short benches at every supply, temperature and passive crossing (outside CI, about 4 minutes on 7
+cores), `make tables` rebuilds the sizing tables and `make cosim` the d_cosim library.
 `signoff sim signoff/acabridge.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block. `comparator.spice`, `dac_core.spice` (the CDAC with its switches, drivers and gate buffers) and `adc_core.spice` are parents, included by the decks |
+| `cells/` | one SPICE subcircuit per block. `comparator.spice`, `dac_core.spice` (the CDAC with its switches, drivers and gate buffers) and `adc_core.spice` are parents, included by the decks. `cdac.spice` holds the array's units alone, the LVS schematic of the drawn array |
+| `layout/` | `cdac.py`, the gdstk script of the array, and `plot.py`, which draws its picture |
 | `rtl/sar_logic.sv` | the SAR logic, and `sar_logic_cosim.sv`, its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one per figure group |
-| `acabridge/` | the measurements that turn bench records into figures (`post.py`, `measure.py`) |
+| `acabridge/` | the measurements that turn bench records and the extracted netlist into figures (`post.py`, `measure.py`, `parasitics.py`) |
 | `scripts/tables.py` | builds the gm/ID, delay and switch-resistance tables in `tables/` from ngspice sweeps |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
+| `signoff/` | the sign-off configurations (`acabridge.toml` for the converter, `cdac.toml` for the drawn array, `crossings.toml` for the passive crossings), the copy of the locked limits, and the open items |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table (`design_review.rst`) and the design notes (`design_notes.rst`), each failure met with its cause and fix |
+| `doc/` | the design review table (`design_review.rst`), the design notes (`design_notes.rst`), each failure met with its cause and fix, the crossings table (`crossings.rst`) and the layout picture |
