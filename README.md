@@ -177,6 +177,6 @@ cores), `make tables` rebuilds the sizing tables and `make cosim` the d_cosim li
 | `benches/` | ngspice testbenches, one per figure group |
 | `acabridge/` | the measurements that turn bench records and the extracted netlist into figures (`post.py`, `measure.py`, `parasitics.py`) |
 | `scripts/tables.py` | builds the gm/ID, delay and switch-resistance tables in `tables/` from ngspice sweeps |
-| `signoff/` | the sign-off configurations (`acabridge.toml` for the converter, `cdac.toml` for the drawn array, `crossings.toml` for the passive crossings), the copy of the locked limits, and the open items |
+| `signoff/` | the sign-off configurations (`acabridge.toml` for the converter, `cdac.toml` for the drawn array, `crossings.toml` for the passive crossings), `common/circuit.toml` with the cells and benches that the converter's two configurations share, the copy of the locked limits, and the open items |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table (`design_review.rst`), the design notes (`design_notes.rst`), each failure met with its cause and fix, the crossings table (`crossings.rst`) and the layout picture |
