@@ -82,7 +82,9 @@ more at the converter's input than the comparator rows state.
 One whole-circuit run with the extracted array (`adc`, about 1 us of transient with the logic in
 d_cosim) took 4.8 to 5.5 minutes of one core in CI, which ran seven such runs side by side. The whole
 CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 7 minutes 52 seconds on
-8 cores.
+8 cores. A second clean-clone run, of commit b7687f8, in which the two converter
+configurations include one shared file of cells and benches, gave the same figures and took 5 minutes
+29 seconds with nothing else on the machine.
 
 ## Common mode
 
