@@ -11,9 +11,9 @@ LAYOUT := build/layout/cdac.gds
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim layout plot tables sim test pytest signoff crossings clean
+.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings clean
 
-all: cosim
+all: cosim model
 
 venv: $(VENV)/.done
 
@@ -36,6 +36,23 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- $(COSIM_FLAGS) $(addprefix ../../,$(RTL))
 	mv build/cosim/.so $@
 
+# Behavioural model with the SAR logic. The benches run the Verilator build, which is about a
+# hundred times faster than Icarus on a 4096-sample sine; the Icarus build serves the unit tests.
+MODEL_SOURCES := model/acabridge_model.sv model/convert_tb.sv rtl/sar_logic.sv
+MODEL := build/model/convert build/model/convert.vvp
+
+model: $(MODEL)
+
+build/model/convert: $(MODEL_SOURCES)
+	rm -rf build/model/verilator && mkdir -p build/model
+	verilator --binary --timing -Wno-ZERODLY --top-module convert_tb -Mdir build/model/verilator \
+		-o convert $(MODEL_SOURCES) >build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log >&2; exit 1; }
+	mv build/model/verilator/convert $@
+
+build/model/convert.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
 tables:
 	python3 scripts/tables.py --out tables
 
@@ -52,11 +69,11 @@ plot: layout
 sim: venv cosim layout
 	signoff sim $(CONFIG) adc --corner $(TYPICAL)
 
-pytest: venv cosim
+pytest: venv cosim model
 	python3 -m pytest -q tests
 
 # every configuration runs, and any failure fails the target
-signoff: venv cosim layout
+signoff: venv cosim model layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Short benches at the supply and temperature crossings that the locked corners leave out, and at the
