@@ -369,3 +369,28 @@ because the drift is taken from 4.5 ns after the trial's edge.
 The driver now takes the bit line's extracted wiring as a parameter beside its units, and its widths
 scale with the sum. At 1.08 V, slow, 105 C the worst bit settles to 0.021 LSB and the drift is
 0.004 LSB, and every driver keeps at least 68 ps between its gates.
+
+Behavioural model too slow in Icarus
+------------------------------------
+
+The first cut of the model stepped the tracking bottom plates every 25 ps and took 5 min 43 s in
+Icarus for one 4096-sample sine, so five seeds at three corners would have taken over an hour. Each
+tracking step is now exact for an input that is linear over the step at a constant tau, which lets
+the step grow to 0.25 ns (a plate moves under 4 mV in one step at 4.98 MHz), and the benches run the
+Verilator build. One 4096-sample sine now takes 0.7 s. The Icarus build is kept for the unit tests.
+
+Model input extrapolated from time zero
+---------------------------------------
+
+The model first took the time of each input update from an ``always @(vinp)`` block. Verilator never
+woke that block on a change of a ``real``, so the input was extrapolated by its slope from time zero
+and every code of the sine came out 0 or 255, while Icarus gave the right codes. The harness now
+passes the time at which its levels and slopes hold (``input_time``) as a port.
+
+First conversion of the model not tracked
+-----------------------------------------
+
+The tracking loop first waited for ``track`` with ``$time > 0`` in the same condition. ``$time`` is no
+event, so the wait was decided at time zero and then waited for the next change of ``track``, which
+comes only at the end of the first conversion. The first code of every run was 127 whatever the
+input, which cost 16 dB of SNDR on an ideal converter. The loop now waits on the gates alone.
