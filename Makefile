@@ -11,7 +11,7 @@ LAYOUT := build/layout/cdac.gds
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings clean
+.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings linearity clean
 
 all: cosim model
 
@@ -96,6 +96,17 @@ crossings: venv cosim layout
 	run ss_1p08V_m40C_bcs signoff/crossings.toml --corner ss_1p08V_m40C_bcs; \
 	run ff_1p32V_105C_wcs signoff/crossings.toml --corner ff_1p32V_105C_wcs; \
 	exit $$status
+
+# DNL and INL of the model from a slow ramp, with the parameters that the model bench takes from its
+# block runs at one corner (make linearity LINEARITY_CORNER=ss_1p08V_m40C), into
+# build/linearity/CORNER/dnl_inl.csv
+LINEARITY_CORNER ?= $(TYPICAL)
+
+linearity: venv cosim model layout
+	rm -rf build/linearity/$(LINEARITY_CORNER)
+	signoff sim $(CONFIG) model --corner $(LINEARITY_CORNER) --out build/linearity/$(LINEARITY_CORNER)/bench
+	python3 -m acabridge.linearity build/linearity/$(LINEARITY_CORNER)/bench/spec/model/$(LINEARITY_CORNER)/model.params \
+		build/linearity/$(LINEARITY_CORNER)
 
 test: pytest signoff
 
