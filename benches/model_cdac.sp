@@ -33,8 +33,9 @@ rtrack track_logic track_in 50
 vtrack_n track_n_logic 0 dc {vdd}
 rtrack_n track_n_logic track_n_in 50
 
-* Two parts, codes given for the P side (the N side takes the complement, and the termination units
-* are given apart, at vrefn unless named).
+* top and mid reset
+* Codes below are those of the P side. The N side takes the complement, and the termination units
+* sit at vrefn unless named.
 *
 * Node steps, 0 to 90 ns: the plates reset at code 128 with the N termination unit raised until
 * 15 ns, then hold that (state 0) and take in turn, for 10 ns each from 30 ns, bit 4 raised, the
