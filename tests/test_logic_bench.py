@@ -1,0 +1,60 @@
+"""Result parser and error paths of the logic bench runner."""
+
+from pathlib import Path
+
+import pytest
+
+from acabridge import logic_bench
+from acabridge.logic_bench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+
+LOG = """FAIL at 220.001 ns: input set, -103.1250 mV: code 112, ideal 111
+further failures are counted only
+conversions = 547
+gate_states = 6165
+failures = 1815
+logic_bench.sv:285: $finish called at 56030001 (1ps)
+"""
+
+
+def test_count_of_failures():
+    assert logic_bench.failures(LOG) == 1815
+    assert logic_bench.failures("conversions = 547\nfailures = 0\n") == 0
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "conversions = 547\n",
+    LOG.replace("failures = 1815", "failures = 18x5"),
+    LOG.replace("failures = 1815", "failures = -1"),
+    LOG.replace("failures = 1815", "failures ="),
+    LOG.replace("failures = 1815", "failures 1815"),
+    LOG + "failures = 0\n",
+])
+def test_missing_or_garbled_result_fails(log):
+    with pytest.raises(BenchError):
+        logic_bench.failures(log)
+
+
+def test_compile_error_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "SOURCES", ["benches/no_such_bench.sv"])
+    assert logic_bench.main([str(tmp_path)]) == 1
+
+
+def test_fatal_in_simulation_fails(tmp_path, monkeypatch):
+    # the model stops with $fatal when its parameters file is missing
+    monkeypatch.setattr(logic_bench, "PARAMETERS", "benches/no_such_file.params")
+    assert logic_bench.main([str(tmp_path)]) == 1
+    assert "can't open" in (tmp_path / "logic_bench.log").read_text()
+
+
+def test_simulation_without_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "SOURCES", [str(CASES / "logic_bench_silent.sv")])
+    assert logic_bench.main([str(tmp_path)]) == 1
+    assert "conversions = 3" in (tmp_path / "logic_bench.log").read_text()
+
+
+def test_no_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic_bench.main([]) == 2
