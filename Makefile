@@ -39,19 +39,20 @@ $(COSIM): $(RTL)
 # Behavioural model with the SAR logic. The benches run the Verilator build, which is about a
 # hundred times faster than Icarus on a 4096-sample sine; the Icarus build serves the unit tests.
 MODEL_SOURCES := model/acabridge_model.sv model/convert_tb.sv rtl/sar_logic.sv
+MODEL_HEADERS := model/converter.svh
 MODEL := build/model/convert build/model/convert.vvp
 
 model: $(MODEL)
 
-build/model/convert: $(MODEL_SOURCES)
+build/model/convert: $(MODEL_SOURCES) $(MODEL_HEADERS)
 	rm -rf build/model/verilator && mkdir -p build/model
-	verilator --binary --timing -Wno-ZERODLY --top-module convert_tb -Mdir build/model/verilator \
+	verilator --binary --timing -Wno-ZERODLY --top-module convert_tb -Imodel -Mdir build/model/verilator \
 		-o convert $(MODEL_SOURCES) >build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log >&2; exit 1; }
 	mv build/model/verilator/convert $@
 
-build/model/convert.vvp: $(MODEL_SOURCES)
+build/model/convert.vvp: $(MODEL_SOURCES) $(MODEL_HEADERS)
 	mkdir -p build/model
-	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+	iverilog -g2012 -Imodel -o $@ $(MODEL_SOURCES)
 
 tables:
 	python3 scripts/tables.py --out tables

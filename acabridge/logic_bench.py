@@ -35,7 +35,7 @@ def run(folder):
     binary = folder / "logic_bench.vvp"
 
     sources = [str(ROOT / source) for source in SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary), *sources], capture_output=True, text=True)
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog exited with {compiled.returncode}:\n{compiled.stderr}")

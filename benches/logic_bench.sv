@@ -20,20 +20,7 @@ module logic_bench;
   localparam logic [7:0] TRACK_P_ON_N_N = 8'b1111_1000;
   localparam logic [7:0] TRACK_N_ON_N   = 8'b0000_1000;
 
-  logic       clk = 1'b0, rst_n;
-  logic       comp;
-  logic [7:0] p_on_n_p, n_on_p, p_on_n_n, n_on_n, data;
-  logic       term_p_on_n_p, term_n_on_p, term_p_on_n_n, term_n_on_n;
-  logic       track, track_n, top_reset_n, valid;
-  real        vinp = COMMON_MODE, vinn = COMMON_MODE, vinp_slope = 0.0, vinn_slope = 0.0;
-  real        input_time = 0.0;
-  real        top_p, top_n, mid_p, mid_n;
-  int         shorted_drivers, driven_while_tracking;
-
-  sar_logic logic_core (.*);
-  acabridge_model analog (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
+  `include "converter.svh"
 
   typedef enum {CODES, GATES, VALID, RESET} check_t;
 

@@ -394,3 +394,21 @@ The tracking loop first waited for ``track`` with ``$time > 0`` in the same cond
 event, so the wait was decided at time zero and then waited for the next change of ``track``, which
 comes only at the end of the first conversion. The first code of every run was 127 whatever the
 input, which cost 16 dB of SNDR on an ideal converter. The loop now waits on the gates alone.
+
+False unknowns in the logic bench
+---------------------------------
+
+Icarus 13 reported ``$isunknown`` true for the 48-bit concatenation of the logic's outputs from
+52.6 us on, although every bit was 0 or 1 on its own, and the bench counted 379 failures on a clean
+design. The bench now tests each output on its own. Icarus also rejects unpacked array parameters, so
+the bench's input lists are initialised variables.
+
+A TG opening on the MSB enable edge passed the gate rules
+---------------------------------------------------------
+
+A slip that opened the TGs at F2, the edge at which the MSB drivers enable, passed every rule the
+logic bench checked on settled states, because the logic has no delays and the overlap lasts zero
+time. Only the model's count of drives while tracking caught it, and that count depends on the order
+of events in the simulator. The bench now also fails an MSB or termination driver that is enabled at
+the same edge at which the TGs or the reset switches open, because the gate buffers turn that into a
+real overlap.
