@@ -412,3 +412,29 @@ time. Only the model's count of drives while tracking caught it, and that count 
 of events in the simulator. The bench now also fails an MSB or termination driver that is enabled at
 the same edge at which the TGs or the reset switches open, because the gate buffers turn that into a
 real overlap.
+
+Bit weights of the model from large steps
+-----------------------------------------
+
+The model's block run first toggled each bit alone from code 128. That moves the top plates by up to
+0.3 V, over which the comparator's input capacitance and the reset switches' junctions change, and
+bit 7 read 2.6 LSB heavier against the lower bits than it is at a decision. The weights now come
+from carries (128 to 127 down to 1 to 0, and the termination against bit 4), each made just after a
+reset so that the plates sit near their level at a decision. The error at 127/128 fell to 0.04 LSB.
+
+Termination step read as common mode
+------------------------------------
+
+Raising both termination units together is a common-mode step, to which the comparator input
+responds less than to a differential one, so the termination's weight came out 7 % light and the
+CDAC fit left 1.2 LSB of residual. The block run now swaps the P and N termination units, which is a
+differential step, and the residual fell to 0.13 LSB.
+
+ngspice traps in the model's block decks
+----------------------------------------
+
+Three deck constructs failed without an error. ``${node}`` is not expanded inside a ``foreach``, so
+the measure names are written out for each node. ``meas avg`` over a window that runs past the end
+of the transient prints 0, so every window stays inside the run. A vector named with a dot
+(``noise1.x``) is printed under a name that no reader takes, so the gain is copied to a plain vector
+first.
