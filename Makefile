@@ -20,7 +20,7 @@ venv: $(VENV)/.done
 # the package list is in this file, so a change to it reinstalls
 $(VENV)/.done: Makefile
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 	touch $@
 
 # Verilator library for d_cosim
