@@ -11,7 +11,7 @@ LAYOUT := build/layout/cdac.gds
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim layout plot tables sim test pytest signoff crossings clean
+.PHONY: all venv cosim layout plot tables sim test pytest signoff crossings flow reset-test clean
 
 all: cosim
 
@@ -79,6 +79,16 @@ crossings: venv cosim layout
 	run ss_1p08V_m40C_bcs signoff/crossings.toml --corner ss_1p08V_m40C_bcs; \
 	run ff_1p32V_105C_wcs signoff/crossings.toml --corner ff_1p32V_105C_wcs; \
 	exit $$status
+
+# SAR logic through the stock OpenROAD flow into build/flow, with its figures (2 minutes, one core)
+flow:
+	bash flow/run.sh build/flow
+
+# Icarus reset test of the SAR logic
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/logic_reset.vvp rtl/sar_logic.sv benches/logic_reset.sv
+	vvp -N build/reset/logic_reset.vvp
 
 test: pytest signoff
 

@@ -52,9 +52,13 @@ vreset rst_source 0 pwl(0 0 202n 0 202.1n {vdd})
 rreset rst_source rst_n 50
 
 * SAR logic
-* The logic's outputs follow the clock edge after logic_delay (clock tree, flop and output buffer of
-* the routed logic, which are not known before the flow has run).
+* The logic's outputs follow the clock edge after logic_delay, the routed logic's clock tree, register
+* and output wiring. The gates that release the MSB and termination drivers at F0 lag the TG and
+* reset-switch gates by logic_skew, which shrinks the break-before-make gap. Both groups pass a
+* digital stage of 1 ps, the least delay it takes, so that the default skew is none.
 .param logic_delay=100p
+.param logic_skew=0
+.param logic_lag={logic_skew}
 ain [rst_n clk comp] [d_rst_n d_clk d_comp] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 asar [d_rst_n d_clk d_comp]
@@ -67,12 +71,35 @@ asar [d_rst_n d_clk d_comp]
 + d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
 + ] sar_logic
 .model sar_logic d_cosim(simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay={logic_delay})
+.model logic_lag d_buffer(rise_delay={1p + logic_lag} fall_delay={1p + logic_lag})
+.model logic_lead d_buffer(rise_delay=1p fall_delay=1p)
+alag_p_on_n_p7 d_p_on_n_p7 s_p_on_n_p7 logic_lag
+alag_p_on_n_p6 d_p_on_n_p6 s_p_on_n_p6 logic_lag
+alag_p_on_n_p5 d_p_on_n_p5 s_p_on_n_p5 logic_lag
+alag_p_on_n_p4 d_p_on_n_p4 s_p_on_n_p4 logic_lag
+alag_n_on_p7 d_n_on_p7 s_n_on_p7 logic_lag
+alag_n_on_p6 d_n_on_p6 s_n_on_p6 logic_lag
+alag_n_on_p5 d_n_on_p5 s_n_on_p5 logic_lag
+alag_n_on_p4 d_n_on_p4 s_n_on_p4 logic_lag
+alag_p_on_n_n7 d_p_on_n_n7 s_p_on_n_n7 logic_lag
+alag_p_on_n_n6 d_p_on_n_n6 s_p_on_n_n6 logic_lag
+alag_p_on_n_n5 d_p_on_n_n5 s_p_on_n_n5 logic_lag
+alag_p_on_n_n4 d_p_on_n_n4 s_p_on_n_n4 logic_lag
+alag_n_on_n7 d_n_on_n7 s_n_on_n7 logic_lag
+alag_n_on_n6 d_n_on_n6 s_n_on_n6 logic_lag
+alag_n_on_n5 d_n_on_n5 s_n_on_n5 logic_lag
+alag_n_on_n4 d_n_on_n4 s_n_on_n4 logic_lag
+alag_term_n_on_p d_term_n_on_p s_term_n_on_p logic_lag
+alag_term_n_on_n d_term_n_on_n s_term_n_on_n logic_lag
+alead_track d_track s_track logic_lead
+alead_track_n d_track_n s_track_n logic_lead
+alead_top_reset_n d_top_reset_n s_top_reset_n logic_lead
 aout [
-+ d_p_on_n_p7 d_p_on_n_p6 d_p_on_n_p5 d_p_on_n_p4 d_p_on_n_p3 d_p_on_n_p2 d_p_on_n_p1 d_p_on_n_p0
-+ d_n_on_p7 d_n_on_p6 d_n_on_p5 d_n_on_p4 d_n_on_p3 d_n_on_p2 d_n_on_p1 d_n_on_p0
-+ d_p_on_n_n7 d_p_on_n_n6 d_p_on_n_n5 d_p_on_n_n4 d_p_on_n_n3 d_p_on_n_n2 d_p_on_n_n1 d_p_on_n_n0
-+ d_n_on_n7 d_n_on_n6 d_n_on_n5 d_n_on_n4 d_n_on_n3 d_n_on_n2 d_n_on_n1 d_n_on_n0
-+ d_term_p_on_n_p d_term_n_on_p d_term_p_on_n_n d_term_n_on_n d_track d_track_n d_top_reset_n d_valid
++ s_p_on_n_p7 s_p_on_n_p6 s_p_on_n_p5 s_p_on_n_p4 d_p_on_n_p3 d_p_on_n_p2 d_p_on_n_p1 d_p_on_n_p0
++ s_n_on_p7 s_n_on_p6 s_n_on_p5 s_n_on_p4 d_n_on_p3 d_n_on_p2 d_n_on_p1 d_n_on_p0
++ s_p_on_n_n7 s_p_on_n_n6 s_p_on_n_n5 s_p_on_n_n4 d_p_on_n_n3 d_p_on_n_n2 d_p_on_n_n1 d_p_on_n_n0
++ s_n_on_n7 s_n_on_n6 s_n_on_n5 s_n_on_n4 d_n_on_n3 d_n_on_n2 d_n_on_n1 d_n_on_n0
++ d_term_p_on_n_p s_term_n_on_p d_term_p_on_n_n s_term_n_on_n s_track s_track_n s_top_reset_n d_valid
 + d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
 + ] [
 + p_on_n_p7 p_on_n_p6 p_on_n_p5 p_on_n_p4 p_on_n_p3 p_on_n_p2 p_on_n_p1 p_on_n_p0

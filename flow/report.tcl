@@ -1,0 +1,51 @@
+# Timing, area and power of the routed SAR logic, read back by acabridge.flow_report
+set results $::env(RESULTS_DIR)
+set libraries $::env(PLATFORM_DIR)/lib
+
+define_corners slow fast typical
+read_liberty -corner slow $libraries/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $libraries/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_liberty -corner typical $libraries/sg13g2_stdcell_typ_1p20V_25C.lib
+read_db $results/6_final.odb
+read_spef $results/6_final.spef
+
+set ::clock_tree_built 1
+read_sdc $::env(LOGIC_SDC_FILE)
+
+proc section {name} {
+  puts "\n== $name"
+}
+
+section "clocks"
+report_clock_properties
+
+foreach corner {slow fast} {
+  section "setup $corner"
+  report_checks -path_delay max -corner $corner -group_path_count 1 -format end -digits 4
+  section "hold $corner"
+  report_checks -path_delay min -corner $corner -group_path_count 1 -format end -digits 4
+}
+
+# latest arrival at every output, from each clock edge
+foreach corner {slow fast} {
+  foreach edge {rise fall} {
+    section "outputs $corner $edge"
+    report_checks -path_delay max -corner $corner -${edge}_from [get_clocks clk] -to [all_outputs] \
+      -group_path_count 1000 -endpoint_path_count 4 -format end -digits 4
+  }
+}
+
+# the worst break-before-make data check at each corner, with its shared clock path credited
+foreach corner {slow fast} {
+  section "skew $corner"
+  report_checks -path_delay min -corner $corner -path_group clk -to [get_ports {track track_n top_reset_n}] \
+    -format full -digits 4
+}
+
+section "area"
+report_design_area
+
+section "power typical"
+set_power_activity -input_ports [get_ports comp] -activity 0.5
+set_power_activity -input_ports [get_ports rst_n] -activity 0.0
+report_power -corner typical -digits 4
