@@ -9,7 +9,7 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 
-# gates that move at F0, and that must move in this order
+# driver gates that release at F0, and the switch gates that must close after them
 RELEASING = tuple(f"{group}[{bit}]" for group in ("p_on_n_p", "n_on_p", "p_on_n_n", "n_on_n") for bit in (7, 6, 5, 4)) + (
     "term_n_on_p", "term_n_on_n")
 CLOSING = ("track", "track_n", "top_reset_n")
@@ -47,12 +47,17 @@ def section(found, name):
 def endpoints(lines):
     """[(endpoint, required, arrival, slack)] of an OpenSTA end-format report.
 
-    A row under a table's rule that is not an endpoint is an error, and so is a table with no row.
+    A setup table's slack is required less arrival, and a hold table's the reverse. A row under a table's
+    rule that is not an endpoint is an error, and so is a section with no row.
     """
     rows = []
+    setup = None
     in_table = False
     for line in lines:
         stripped = line.strip()
+        if stripped.startswith(("max_delay/", "min_delay/")):
+            setup = stripped.startswith("max_delay/")
+            continue
         if stripped.startswith("----"):
             in_table = True
             continue
@@ -62,11 +67,12 @@ def endpoints(lines):
         if not in_table:
             continue
         match = ENDPOINT.match(stripped)
-        if not match:
+        if not match or setup is None:
             raise ReportError(f"unread line: {stripped}")
         name, required, arrival, slack, verdict = match.groups()
         required, arrival, slack = float(required), float(arrival), float(slack)
-        if abs(required - arrival - slack) > 2e-3 and abs(arrival - required - slack) > 2e-3:
+        expected = required - arrival if setup else arrival - required
+        if abs(expected - slack) > 2e-3:
             raise ReportError(f"slack does not match required and arrival: {stripped}")
         if (slack < 0) != (verdict == "VIOLATED"):
             raise ReportError(f"slack and verdict disagree: {stripped}")
@@ -97,7 +103,7 @@ def worst_slack(found, check):
 
 def output_delays(found, corner):
     """{(output, edge): latest clock-to-output in ns} at a corner, from the clock pin's rising or falling edge."""
-    period, rise, fall = clock_edges(section(found, "clocks"))
+    _, rise, fall = clock_edges(section(found, "clocks"))
     delays = {}
     for edge, time in (("rise", rise), ("fall", fall)):
         for name, _, arrival, _ in endpoints(section(found, f"outputs {corner} {edge}")):
@@ -220,6 +226,7 @@ def figures(report, log):
         f"output_skew_ns = {skew:.4f}",
         *(f"output_skew_{corner}_ns = {skews[corner][0]:.4f}" for corner in CORNERS),
         f"worst setup slack at the {setup_corner} corner, worst hold slack at the {hold_corner} corner",
+        "power at the typical Liberty corner (1.2 V, 25 C), comp moving in half the clock periods",
         f"latest output at the slow corner: {delay_output}",
         f"worst skew at the {skew_corner} corner: {driver} behind {switch}",
     ]
@@ -230,11 +237,11 @@ def main(argv):
         print("usage: python3 -m acabridge.flow_report REPORT ROUTE_LOG", file=sys.stderr)
         return 2
     try:
-        lines = figures(Path(argv[0]).read_text(), Path(argv[1]).read_text())
+        report, log = (Path(name).read_text() for name in argv)
+        print("\n".join(figures(report, log)))
     except (OSError, ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
     return 0
 
 

@@ -55,7 +55,8 @@ rreset rst_source rst_n 50
 * The logic's outputs follow the clock edge after logic_delay, the routed logic's clock tree, register
 * and output wiring. The gates that release the MSB and termination drivers at F0 lag the TG and
 * reset-switch gates by logic_skew, which shrinks the break-before-make gap. Both groups pass a
-* digital stage of 1 ps, the least delay it takes, so that the default skew is none.
+* digital stage of 1 ps, the least delay it takes, so that the default skew is none. logic_lag only
+* repeats logic_skew, because the sign-off tool wants {logic_skew} named in the deck as it is.
 .param logic_delay=100p
 .param logic_skew=0
 .param logic_lag={logic_skew}

@@ -128,8 +128,19 @@ cases. Each was run at the smallest scale that shows it.
      - The ``adc`` run at 1.08 V, slow, -40 C with 1 ns and with 2 ns of logic delay
        (parameter ``logic_delay``) still returns the ideal codes with every bit weight within 4 %.
        Skew between outputs was not simulated.
-     - Not built yet. The flow's constraints on comp arrival, output delay and skew, and the same
-       figures at the d_cosim bridges, come with the logic flow.
+     - The ``logic_flow`` run takes the logic through the stock OpenROAD flow, timed at the slow and
+       fast Liberty corners with a 5 % derate. Its constraints count from the clock pin. The decision
+       (comp) may arrive 3 ns after a rising edge, and every output must arrive within 1 ns of its edge,
+       because the 4 ns of DAC settling count from the logic's output and so already hold the gate
+       buffer. A hold data check lets a driver gate that releases at F0 lag a switch gate by 0.04 ns
+       at most, and the flow's hold repair puts a buffer on ``top_reset_n`` to meet it. The routed
+       logic reaches 0.91 ns and a lag of 0.034 ns at the slow corner, with 0.090 ns of setup slack,
+       0.006 ns of hold slack and no routing violation. The ``adc`` run with ``logic_delay`` at 1 ns
+       and ``logic_skew`` at 40 ps returns the ideal codes at 1.08 V, slow, -40 C, where the gap is
+       0.278 ns, and keeps a gap of 0.105 ns at 1.32 V, fast, 105 C, where a 45 ps lag left
+       0.100 ns (rows ``codes_routed_logic``, ``release_gap_routed_logic`` and
+       ``release_gap_routed_logic_fast``). Two goals hold the flow's delay and skew within the
+       values that these rows apply.
    * - 4
      - Once the CDAC is drawn, its schematic loses the compensation capacitor and the wire loads,
        so the mismatch row would judge an array without them.

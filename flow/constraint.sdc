@@ -50,11 +50,11 @@ set_output_delay -clock bit_clock -min 0.0 [all_outputs]
 # break-before-make at F0
 # The MSB and termination drivers must release before the TGs and the reset switches close. With
 # equal logic delays the converter kept a gap of at least 0.147 ns over the corners (1.32 V, fast,
-# 105 C) against the 0.1 ns that it must keep. A driver gate may lag a switch gate by 0.03 ns at
-# most, which keeps about 0.017 ns of the gap in hand: a lag of 0.045 ns left 0.1003 ns there. One
-# window of output delays can't hold a skew at both corners, so each switch gate is checked against
-# each driver gate at the same corner instead: a hold data check takes the early switch against the
-# late driver, and the flow's hold repair delays a switch gate that comes early.
+# 105 C) against the 0.1 ns that it must keep. A driver gate may lag a switch gate by 0.04 ns at
+# most, with which the gap there is 0.105 ns (0.100 ns with a lag of 0.045 ns). One window of output
+# delays can't hold a skew at both corners, so each switch gate is checked against each driver gate
+# at the same corner instead: a hold data check takes the early switch against the late driver, and
+# the flow's hold repair delays a switch gate that comes early.
 set driver_skew 0.04
 set releasing [get_ports {p_on_n_p[7] p_on_n_p[6] p_on_n_p[5] p_on_n_p[4] n_on_p[7] n_on_p[6] n_on_p[5] n_on_p[4]
                           p_on_n_n[7] p_on_n_n[6] p_on_n_n[5] p_on_n_n[4] n_on_n[7] n_on_n[6] n_on_n[5] n_on_n[4]
