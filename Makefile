@@ -11,7 +11,7 @@ LAYOUT := build/layout/cdac.gds
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings linearity clean
+.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings linearity flow reset-test clean
 
 all: cosim model
 
@@ -108,6 +108,16 @@ linearity: venv cosim model layout
 	signoff sim $(CONFIG) model --corner $(LINEARITY_CORNER) --out build/linearity/$(LINEARITY_CORNER)/bench
 	python3 -m acabridge.linearity build/linearity/$(LINEARITY_CORNER)/bench/spec/model/$(LINEARITY_CORNER)/model.params \
 		build/linearity/$(LINEARITY_CORNER)
+
+# SAR logic through the stock OpenROAD flow into build/flow, with its figures (2 minutes, one core)
+flow:
+	bash flow/run.sh build/flow
+
+# Icarus reset test of the SAR logic
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/logic_reset.vvp rtl/sar_logic.sv benches/logic_reset.sv
+	vvp -N build/reset/logic_reset.vvp
 
 test: pytest signoff
 
