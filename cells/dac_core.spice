@@ -14,8 +14,10 @@ xvcm vrefp vrefn vcm_top vcm_mid vss vcm_divider
 * Two buffer stages from the logic, one more than the driver gates get, so the drivers release
 * before the TGs close at F0. The TG gate buffers have a supply pin of their own, so their power
 * can be read apart.
-xbuf_track track tg_on vdd_tg vss buffer wn=1u wp=2u
-xbuf_track_n track_n tg_on_b vdd_tg vss buffer wn=1u wp=2u
+* The first stage drives about 40 times its own input, which adds about 0.1 ns at the fast corner, so
+* that the routed logic's driver gates may lag its switch gates by 40 ps and still leave 0.24 ns of gap.
+xbuf_track track tg_on vdd_tg vss buffer wn=0.3u wp=0.6u
+xbuf_track_n track_n tg_on_b vdd_tg vss buffer wn=0.3u wp=0.6u
 * 8 units
 xbuf_tg_p7 tg_on tg_gate_p7 vdd_tg vss buffer wn=3.2u wp=6.4u
 xbuf_tgb_p7 tg_on_b tg_gate_b_p7 vdd_tg vss buffer wn=3.2u wp=6.4u
@@ -59,7 +61,8 @@ xtg_nt vinn term_n tg_gate_nt tg_gate_b_nt vdd vss tg_switch units=1
 
 * top and mid reset switches, one buffer delay after the drivers
 * One buffer drives all four gates, so both top plates open on the same edge.
-xbuf_reset1 top_reset_n reset_mid vdd vss buffer wn=0.5u wp=1u
+* small first stage for delay, as for the TGs
+xbuf_reset1 top_reset_n reset_mid vdd vss buffer wn=0.15u wp=0.3u
 xbuf_reset2 reset_mid switch_on_n vdd vss buffer wn=0.6u wp=3u
 xsw_topp top_p vcm_top switch_on_n vdd vss top_switch
 xsw_topn top_n vcm_top switch_on_n vdd vss top_switch

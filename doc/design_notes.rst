@@ -438,3 +438,26 @@ the measure names are written out for each node. ``meas avg`` over a window that
 of the transient prints 0, so every window stays inside the run. A vector named with a dot
 (``noise1.x``) is printed under a name that no reader takes, so the gain is copied to a plain vector
 first.
+
+Output budget of the routed logic
+---------------------------------
+
+The first SDC gave the logic's outputs 0.7 ns from the clock pin, taking the DAC's 4 ns of settling
+after the gate buffers, and the routed logic reached 0.94 to 1.05 ns (setup slack -0.28 ns). The
+settling row measures its 4 ns from the logic's output edge, so the gate buffer is already inside it,
+and the budget is 1 ns. Leaving out the flow's port buffers and building the clock tree of strong
+buffers brought the worst output to 0.91 ns at the slow Liberty corner.
+
+Break-before-make with the routed logic's skew
+----------------------------------------------
+
+The routed logic lets a driver gate lag a switch gate at F0, mostly because a register that resets to
+1 becomes a register and an inverter. One window of output delays could not hold a skew below 45 ps
+at both Liberty corners, so the SDC checks each switch gate against each driver gate with a hold data
+check, and the flow's hold repair put a buffer on ``top_reset_n`` (delay cells are kept out of the
+repair, because one adds 0.3 ns at the slow corner and breaks the 1 ns output budget). 30 ps was out
+of reach, so the skew budget is 40 ps. With it, the whole converter at 1.32 V, fast, 105 C kept a gap
+of only 0.105 ns against 0.1 ns. The first stages of the TG and reset-switch gate buffers are now
+small (wn 0.3 um and 0.15 um), which adds delay to the closing edge alone, and the gap with the 40 ps
+lag is 0.239 ns there and 0.635 ns at 1.08 V, slow, -40 C. Tracking shrinks by the same amount, and the
+tracking error at 1.08 V, slow, -40 C stays at 0.016 LSB.

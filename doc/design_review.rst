@@ -136,9 +136,10 @@ cases. Each was run at the smallest scale that shows it.
        at most, and the flow's hold repair puts a buffer on ``top_reset_n`` to meet it. The routed
        logic reaches 0.91 ns and a lag of 0.034 ns at the slow corner, with 0.090 ns of setup slack,
        0.006 ns of hold slack and no routing violation. The ``adc`` run with ``logic_delay`` at 1 ns
-       and ``logic_skew`` at 40 ps returns the ideal codes at 1.08 V, slow, -40 C, where the gap is
-       0.278 ns, and keeps a gap of 0.105 ns at 1.32 V, fast, 105 C, where a 45 ps lag left
-       0.100 ns (rows ``codes_routed_logic``, ``release_gap_routed_logic`` and
+       and ``logic_skew`` at 40 ps returns the ideal codes at 1.08 V, slow, -40 C. With the first
+       switch gate buffers of the first cut, the gap there was 0.278 ns, and only 0.105 ns at
+       1.32 V, fast, 105 C (0.100 ns with a 45 ps lag). Their first stages are now small, which
+       gives 0.635 ns and 0.239 ns (rows ``codes_routed_logic``, ``release_gap_routed_logic`` and
        ``release_gap_routed_logic_fast``). Two goals hold the flow's delay and skew within the
        values that these rows apply.
    * - 4
