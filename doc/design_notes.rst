@@ -458,6 +458,7 @@ check, and the flow's hold repair put a buffer on ``top_reset_n`` (delay cells a
 repair, because one adds 0.3 ns at the slow corner and breaks the 1 ns output budget). 30 ps was out
 of reach, so the skew budget is 40 ps. With it, the whole converter at 1.32 V, fast, 105 C kept a gap
 of only 0.105 ns against 0.1 ns. The first stages of the TG and reset-switch gate buffers are now
-small (wn 0.3 um and 0.15 um), which adds delay to the closing edge alone, and the gap with the 40 ps
-lag is 0.239 ns there and 0.635 ns at 1.08 V, slow, -40 C. Tracking shrinks by the same amount, and the
-tracking error at 1.08 V, slow, -40 C stays at 0.016 LSB.
+small (wn 0.3 um and 0.15 um), which delays both edges of the switch gates, and the gap with the
+40 ps lag is 0.239 ns there and 0.635 ns at 1.08 V, slow, -40 C. The switches close and open later by
+the same delay, so tracking keeps its length, and the tracking error at 1.08 V, slow, -40 C is
+0.016 LSB.
