@@ -11,7 +11,7 @@ LAYOUT := build/layout/cdac.gds
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings linearity flow reset-test clean
+.PHONY: all venv cosim model layout plot tables sim test pytest signoff crossings linearity datasheet-plots flow reset-test clean
 
 all: cosim model
 
@@ -108,6 +108,14 @@ linearity: venv cosim model layout
 	signoff sim $(CONFIG) model --corner $(LINEARITY_CORNER) --out build/linearity/$(LINEARITY_CORNER)/bench
 	python3 -m acabridge.linearity build/linearity/$(LINEARITY_CORNER)/bench/spec/model/$(LINEARITY_CORNER)/model.params \
 		build/linearity/$(LINEARITY_CORNER)
+
+# Curves of the datasheet, from the run folders of the last `make signoff` (or a clean clone's CI run,
+# SPEC=path/build/signoff/acabridge/spec) and of `make linearity` at the slow corner. Outside CI.
+SPEC ?= build/signoff/acabridge/spec
+LINEARITY_TABLE ?= build/linearity/ss_1p08V_m40C/dnl_inl.csv
+
+datasheet-plots: venv
+	python3 scripts/datasheet_plots.py $(SPEC) $(LINEARITY_TABLE) doc
 
 # SAR logic through the stock OpenROAD flow into build/flow, with its figures (2 minutes, one core)
 flow:

@@ -19,7 +19,7 @@ bench of ``signoff/acabridge.toml``, and a row is one of its ``[[spec]]`` rows.
      - The step-error figure was max|V(k+1) - V(k)|/LSB_avg - 1, which goes negative when every
        boundary step is a little short, so a -0.55 LSB step beside a +0.05 LSB step read 0.05.
      - high
-     - The figure is the largest |ΔV_k/LSB_avg - 1| over the three boundaries, and each signed step
+     - The figure is the largest ``|ΔV_k/LSB_avg - 1|`` over the three boundaries, and each signed step
        is printed beside it.
      - ``tests/test_measure.py``: steps 0.9, 1.0, 1.1 and 1.1, 1.0, 0.9 both give 0.1, an all-short
        set gives a positive figure, and a -0.55 step gives 1.55. The ``cdac_steps`` run prints

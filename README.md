@@ -20,12 +20,14 @@ extracted netlist.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit e66a3d2 on a clean clone, which ran `signoff run`
-on the three configurations in `signoff/`. The CDAC array is its extracted layout (Magic,
-capacitance only) in every bench, and every other block is its schematic, with junction areas and
-estimated wire loads. The worst value over the locked corners is given, with the corner that gave it:
-typical is 1.2 V, 27 C, slow is 1.08 V, -40 C with worst-case passives, fast is 1.32 V, 105 C with
-best-case passives. No figure comes from the model yet.
+Every figure below comes from one `.ci/run` of commit 29125ec on a clean clone, which ran `signoff run`
+on the three configurations in `signoff/`, and all three ended in `SIGNOFF PASS`. The CDAC array is its
+extracted layout (Magic, capacitance only) in every bench, and every other block is its schematic,
+with junction areas and estimated wire loads. The SNDR comes from the behavioural model, with its
+parameters from block runs at the same corner. The worst value over the locked corners is given, with
+the corner that gave it: typical is 1.2 V, 27 C, slow is 1.08 V, -40 C with worst-case passives, fast
+is 1.32 V, 105 C with best-case passives. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has
+minimum, typical and maximum of each figure and the curves.
 
 | Row of the specification | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -36,11 +38,19 @@ best-case passives. No figure comes from the model yet.
 | Bridge-boundary step, 30 mismatch samples | at most 0.5 LSB | 0.17 LSB | slow, sample 13 | `cdac_steps` |
 | ADC offset, \|mean\| + 3 sigma, 30 samples | at most 25 mV | 12.0 mV | typical | `comparator_offset` |
 | Comparator decision, 3.1 mV | at most 3 ns | 0.72 ns | slow | `comparator_decision` |
+| SNDR near Nyquist, model | at least 46 dB | 48.91 dB (worst of five seeds; SFDR 61.6 dB, ENOB 7.83 bit) | slow | `model` |
 | Analog and reference power | at most 400 uW | 189 uW, of which TG gate buffers 25 uW | typical | `adc` |
+| Model agreement on the input set | at most 1 LSB | 0 LSB | all three | `model_agreement` |
+| Logic bench around the model, failed checks | 0 | 0 (547 conversions, 6165 gate states) | | `logic_bench` |
+| Reset test in Icarus, unknown outputs | 0 | 0 | | `logic_reset` |
+| Setup slack of the routed logic, 5 % derate | at least 0 ns | 0.090 ns | slow Liberty corner | `logic_flow` |
+| Hold slack of the routed logic, 5 % derate | at least 0 ns | 0.006 ns | slow Liberty corner | `logic_flow` |
+| Routing violations | 0 | 0 | | `logic_flow` |
+| SNDR (stretch) | at least 48 dB | 48.91 dB | slow | `model` |
 | Offset sigma (stretch) | at most 4 mV | 3.96 mV | typical | `comparator_offset` |
-| SNDR near Nyquist, model (48 dB stretch) | at least 46 dB | not built yet | | |
-| Model agreement | at most 1 LSB | not built yet | | |
-| Logic bench, reset test, slack, routing | | not built yet | | |
+
+Every row of the specification is met, so `signoff/pending` lists nothing, and none needed the
+record of three attempts that a row out of reach would carry.
 
 The converter's own rows hold the architecture's budgets, the design review's cases and the crossed
 corners that the locked corners leave out:
@@ -51,7 +61,10 @@ corners that the locked corners leave out:
 | Bit weights against binary | at most 25 % | 2.5 % | typical | `adc` |
 | Driver with both devices on | 0 ns | 0 ns | all three | `adc` |
 | MSB or termination driver on while tracking | 0 ns | 0 ns | all three | `adc` |
-| Break-before-make at F0 | at least 0.1 ns | 0.147 ns | fast | `adc` |
+| Break-before-make at F0 | at least 0.1 ns | 0.279 ns | fast | `adc` |
+| Raw codes off ideal with the routed logic's delay (1 ns) and skew (40 ps) at the bridges | 0 | 0 | slow | `adc` |
+| Break-before-make with the routed logic's delay and skew | at least 0.1 ns | 0.635 ns | slow | `adc` |
+| The same, fast | at least 0.1 ns | 0.239 ns | fast | `adc` |
 | Top and mid node peak below VDD | at least 60 mV | 123 mV | slow | `adc` |
 | The same at 1.08 V, fast, 105 C | at least 60 mV | 128 mV | fast at 1.08 V | `adc` |
 | Preamp headroom at a decision | at least 50 mV | 110 mV | slow | `adc` |
@@ -59,12 +72,19 @@ corners that the locked corners leave out:
 | DAC settling 4 ns after a driver edge | at most 0.1 LSB | 0.012 LSB | typical | `cdac_settling` |
 | The same at 1.08 V, slow, 105 C | at most 0.1 LSB | 0.021 LSB | slow at 105 C | `cdac_settling` |
 | Top-plate sampling error at F1 | at most 0.1 LSB | 0.036 LSB | fast | `cdac_tracking` |
-| The same at 1.32 V, slow, -40 C | at most 0.1 LSB | 0.005 LSB | slow at 1.32 V | `cdac_tracking` |
+| The same at 1.32 V, slow, -40 C | at most 0.1 LSB | 0.006 LSB | slow at 1.32 V | `cdac_tracking` |
 | Top-plate drift over a 40 ns MSB trial | at most 0.05 LSB | 0.009 LSB | fast | `cdac_drift` |
-| The same at 1.08 V, fast, 105 C | at most 0.05 LSB | 0.027 LSB | fast at 1.08 V | `cdac_drift` |
+| The same at 1.08 V, fast, 105 C | at most 0.05 LSB | 0.026 LSB | fast at 1.08 V | `cdac_drift` |
 | The same at 1.08 V, slow, 105 C | at most 0.05 LSB | 0.004 LSB | slow at 105 C | `cdac_drift` |
 | The same at 1.32 V, slow, -40 C | at most 0.05 LSB | 0.0005 LSB | slow at 1.32 V | `cdac_drift` |
 | ADC offset, \|mean\| + 3 sigma, 30 samples, slow | at most 25 mV | 12.3 mV | slow | `comparator_offset` |
+
+Two goals hold the flow's figures within the budgets that the routed-logic rows apply at the bridges:
+its latest output is 0.910 ns after the clock edge (at most 1 ns) and a driver gate lags a switch gate
+by 0.034 ns at most (at most 0.04 ns). The planted faults, a shorted preamp bias (`decision_time`), a
+TG NMOS typed ten times too long (`sndr`, 42.9 dB at the slow corner), swapped bridge routes in the
+layout (LVS), a termination driver released one edge late (`logic_bench`) and `valid` left out of the
+reset (`logic_reset`), were each caught.
 
 The passive crossings (slow devices with best-case resistors and capacitors, fast devices with
 worst-case ones) are corners of `signoff/crossings.toml`, whose seven short rows were all met in the
@@ -80,11 +100,11 @@ the input and the DAC share that attenuation, but the comparator's offset and no
 more at the converter's input than the comparator rows state.
 
 One whole-circuit run with the extracted array (`adc`, about 1 us of transient with the logic in
-d_cosim) took 4.8 to 5.5 minutes of one core in CI, which ran seven such runs side by side. The whole
-CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 7 minutes 52 seconds on
-8 cores. A second clean-clone run, of commit b7687f8, in which the two converter
-configurations include one shared file of cells and benches, gave the same figures and took 5 minutes
-29 seconds with nothing else on the machine.
+d_cosim) takes about 5 to 6 minutes of one core in CI, which runs twelve such runs (`adc`,
+`adc_extracted`, `model_agreement` and the routed-logic rows). The model bench takes about 1.5 minutes
+at each corner and the logic flow about 2 minutes. The whole CI run (`.ci/run` on a clean clone with
+an empty HOME, set-up included) took 15 minutes 49 seconds on 8 cores with nothing else on the
+machine, of which `make test` took 949 s.
 
 ## Common mode
 
@@ -148,9 +168,11 @@ the LSB half holds a preset (1000 on the P side, 0111 on the N side), so the thr
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with XSPICE and d_cosim, Verilator, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and
-extraction), GNU make, Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. The venv takes
-pytest, numpy and gdstk from the package registry. Two commands do all the set-up on a fresh machine:
+with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen and KLayout (which `signoff` runs for
+DRC, LVS and extraction), Yosys and OpenROAD with the stock OpenROAD flow scripts at `$FLOW_HOME`
+(platform ihp-sg13g2), GNU make, Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. The venv
+takes pytest, numpy, gdstk and matplotlib from the package registry. Two commands do all the set-up on
+a fresh machine:
 
 | Command | What it does |
 |---|---|
@@ -163,10 +185,20 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 check that failed is listed in `signoff/pending` with its reason. While the design is open, that list
 holds every row that is not met and every part of the specification that is not built yet.
 
-Other targets: `make layout` draws the array into `build/layout/cdac.gds`, `make plot` redraws
-`doc/cdac_layout.png` (it needs `$PYTHON_EXE` with the klayout module), `make crossings` runs the
-short benches at every supply, temperature and passive crossing (outside CI, about 4 minutes on 7
-cores), `make tables` rebuilds the sizing tables and `make cosim` the d_cosim library.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the array into `build/layout/cdac.gds` |
+| `make plot` | redraws `doc/cdac_layout.png` (it needs `$PYTHON_EXE` with the klayout module) |
+| `make model` | builds the behavioural model with the SAR logic, with Verilator (`build/model/convert`, which the benches run) and Icarus (`build/model/convert.vvp`, for the unit tests) |
+| `make linearity LINEARITY_CORNER=ss_1p08V_m40C` | the model's DNL and INL over every code at one corner, from its block runs there, into `build/linearity/CORNER/dnl_inl.csv` |
+| `make flow` | the SAR logic through the stock OpenROAD flow into `build/flow`, with its slack, routing, area and power |
+| `make reset-test` | the Icarus reset test of the SAR logic |
+| `make datasheet-plots` | redraws the datasheet's curves from a finished `signoff run` and `make linearity` |
+| `make crossings` | the short benches at every supply, temperature and passive crossing (outside CI, about 4 minutes on 7 cores) |
+| `make tables`, `make cosim` | the sizing tables, and the d_cosim library |
+
 `signoff sim signoff/acabridge.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Files
@@ -176,9 +208,11 @@ cores), `make tables` rebuilds the sizing tables and `make cosim` the d_cosim li
 | `cells/` | one SPICE subcircuit per block. `comparator.spice`, `dac_core.spice` (the CDAC with its switches, drivers and gate buffers) and `adc_core.spice` are parents, included by the decks. `cdac.spice` holds the array's units alone, the LVS schematic of the drawn array |
 | `layout/` | `cdac.py`, the gdstk script of the array, and `plot.py`, which draws its picture |
 | `rtl/sar_logic.sv` | the SAR logic, and `sar_logic_cosim.sv`, its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one per figure group |
-| `acabridge/` | the measurements that turn bench records and the extracted netlist into figures (`post.py`, `measure.py`, `parasitics.py`) |
-| `scripts/tables.py` | builds the gm/ID, delay and switch-resistance tables in `tables/` from ngspice sweeps |
-| `signoff/` | the sign-off configurations (`acabridge.toml` for the converter, `cdac.toml` for the drawn array, `crossings.toml` for the passive crossings), `common/circuit.toml` with the cells and benches that the converter's two configurations share, the copy of the locked limits, and the open items |
+| `model/` | the real-number model of the analog half (`acabridge_model.sv`), its conversion testbench with the SAR logic (`convert_tb.sv`) and the wiring that it shares with the logic bench (`converter.svh`) |
+| `flow/` | the OpenROAD flow of the SAR logic: `run.sh`, its settings (`config.mk` and three Tcl hooks), the SDC and the Tcl that reads the results back |
+| `benches/` | ngspice testbenches, one per figure group, the model's block decks (`model_*.sp`), the logic bench (`logic_bench.sv`) and the reset test (`logic_reset.sv`) |
+| `acabridge/` | the measurements that turn bench records, the extracted netlist and the flow's reports into figures (`post.py`, `measure.py`, `parasitics.py`, `flow_report.py`), the model's block runs and benches (`blocks.py`, `model.py`), its FFT (`spectrum.py`) and linearity (`linearity.py`), and the logic bench's runner (`logic_bench.py`) |
+| `scripts/` | `tables.py` builds the gm/ID, delay and switch-resistance tables in `tables/` from ngspice sweeps, and `datasheet_plots.py` draws the datasheet's curves |
+| `signoff/` | the sign-off configurations (`acabridge.toml` for the converter, `cdac.toml` for the drawn array, `crossings.toml` for the passive crossings), the files that `acabridge.toml` includes (`common/circuit.toml` with the cells and benches that the converter's two configurations share, `common/model.toml` and `common/logic.toml`), the copy of the locked limits, and the open items |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table (`design_review.rst`), the design notes (`design_notes.rst`), each failure met with its cause and fix, the crossings table (`crossings.rst`) and the layout picture |
+| `doc/` | the datasheet (`datasheet.rst`) with its curves, the design review table (`design_review.rst`), the design notes (`design_notes.rst`), each failure met with its cause and fix, the crossings table (`crossings.rst`) and the layout picture |
