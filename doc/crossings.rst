@@ -16,7 +16,7 @@ slowest with slow devices at 105 C, which sets their width per unit of load.
 Results
 -------
 
-Every figure below comes from one ``make crossings`` on commit 9d4cd18, with the CDAC array
+Every figure below comes from one ``make crossings`` on commit 29125ec, with the CDAC array
 extracted from its layout and every other block from its schematic. For each crossing that target
 runs::
 
@@ -42,15 +42,15 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
      - 76.1
      - 0.021
      - 0.019
-     - 0.0038
+     - 0.0044
      - 0.018
      - 0.681
      - 0.013
    * - slow, 1.32 V, -40 C
      - 53.7
      - 0.0012
-     - 0.0052
-     - 0.0005
+     - 0.0063
+     - 0.00049
      - 0.021
      - 0.395
      - 0.013
@@ -66,7 +66,7 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
      - 65.5
      - 0.018
      - 0.035
-     - 0.027
+     - 0.026
      - 0.021
      - 0.426
      - -0.138
@@ -74,7 +74,7 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
      - 69.9
      - 0.013
      - 0.032
-     - 0.0024
+     - 0.0027
      - 0.020
      - 0.436
      - 0.013
@@ -82,7 +82,7 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
      - 56.6
      - 0.0048
      - 0.034
-     - 0.0004
+     - 0.00043
      - 0.020
      - 0.278
      - -0.013
@@ -90,7 +90,7 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
      - 108.0
      - 0.0014
      - 0.025
-     - 0.0004
+     - 0.00036
      - 0.028
      - 0.727
      - 0.013
@@ -98,7 +98,7 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
      - 35.6
      - 0.0054
      - 0.025
-     - 0.013
+     - 0.012
      - 0.010
      - 0.300
      - -0.013
@@ -113,7 +113,7 @@ is a row of ``signoff/crossings.toml`` (30 samples), which CI runs.
 
 Every figure is within its row's limit. The closest are the time-constant spread with slow devices
 and best-case passives (108 ps against 120 ps) and the drift at 1.08 V with fast devices at 105 C
-(0.027 LSB against 0.05 LSB).
+(0.026 LSB against 0.05 LSB).
 
 Cases that failed
 -----------------
