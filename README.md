@@ -50,7 +50,10 @@ minimum, typical and maximum of each figure and the curves.
 | Offset sigma (stretch) | at most 4 mV | 3.96 mV | typical | `comparator_offset` |
 
 Every row of the specification is met, so `signoff/pending` lists nothing, and none needed the
-record of three attempts that a row out of reach would carry.
+record of three attempts that a row out of reach would carry. `signoff run --release`, run on each
+configuration in the clean clone of commit 4281330 after its CI run, ended in `SIGNOFF PASS` for
+`cdac`, `acabridge` and `crossings`, with the same checks passed as in CI: the whole specification
+stands for a release.
 
 The converter's own rows hold the architecture's budgets, the design review's cases and the crossed
 corners that the locked corners leave out:
@@ -104,7 +107,9 @@ d_cosim) takes about 5 to 6 minutes of one core in CI, which runs twelve such ru
 `adc_extracted`, `model_agreement` and the routed-logic rows). The model bench takes about 1.5 minutes
 at each corner and the logic flow about 2 minutes. The whole CI run (`.ci/run` on a clean clone with
 an empty HOME, set-up included) took 15 minutes 49 seconds on 8 cores with nothing else on the
-machine, of which `make test` took 949 s.
+machine, of which `make test` took 949 s. A second clean-clone run, of commit 4281330 (documents, the
+redrawn crossings table and the print of an empty open-items list since), gave the same table of
+figures and the same three `SIGNOFF PASS` verdicts in 16 minutes 7 seconds (CI took 967 s).
 
 ## Common mode
 
