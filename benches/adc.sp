@@ -51,6 +51,10 @@ rclock clk_source clk 50
 vreset rst_source 0 pwl(0 0 202n 0 202.1n {vdd})
 rreset rst_source rst_n 50
 
+* conversions back to back
+vstart start_source 0 pwl(0 0 100n {vdd})
+rstart start_source start 50
+
 * SAR logic
 * The logic's outputs follow the clock edge after logic_delay, the routed logic's clock tree, register
 * and output wiring. The gates that release the MSB and termination drivers at F0 lag the TG and
@@ -60,10 +64,11 @@ rreset rst_source rst_n 50
 .param logic_delay=100p
 .param logic_skew=0
 .param logic_lag={logic_skew}
-ain [rst_n clk comp] [d_rst_n d_clk d_comp] logic_in
+ain [start rst_n clk comp] [d_start d_rst_n d_clk d_comp] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-asar [d_rst_n d_clk d_comp]
+asar [d_start d_rst_n d_clk d_comp]
 + [
++ d_bias_on d_compare_on d_busy
 + d_p_on_n_p7 d_p_on_n_p6 d_p_on_n_p5 d_p_on_n_p4 d_p_on_n_p3 d_p_on_n_p2 d_p_on_n_p1 d_p_on_n_p0
 + d_n_on_p7 d_n_on_p6 d_n_on_p5 d_n_on_p4 d_n_on_p3 d_n_on_p2 d_n_on_p1 d_n_on_p0
 + d_p_on_n_n7 d_p_on_n_n6 d_p_on_n_n5 d_p_on_n_n4 d_p_on_n_n3 d_p_on_n_n2 d_p_on_n_n1 d_p_on_n_n0
@@ -96,6 +101,7 @@ alead_track d_track s_track logic_lead
 alead_track_n d_track_n s_track_n logic_lead
 alead_top_reset_n d_top_reset_n s_top_reset_n logic_lead
 aout [
++ d_bias_on d_compare_on d_busy
 + s_p_on_n_p7 s_p_on_n_p6 s_p_on_n_p5 s_p_on_n_p4 d_p_on_n_p3 d_p_on_n_p2 d_p_on_n_p1 d_p_on_n_p0
 + s_n_on_p7 s_n_on_p6 s_n_on_p5 s_n_on_p4 d_n_on_p3 d_n_on_p2 d_n_on_p1 d_n_on_p0
 + s_p_on_n_n7 s_p_on_n_n6 s_p_on_n_n5 s_p_on_n_n4 d_p_on_n_n3 d_p_on_n_n2 d_p_on_n_n1 d_p_on_n_n0
@@ -103,6 +109,7 @@ aout [
 + d_term_p_on_n_p s_term_n_on_p d_term_p_on_n_n s_term_n_on_n s_track s_track_n s_top_reset_n d_valid
 + d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
 + ] [
++ bias_on compare_on busy
 + p_on_n_p7 p_on_n_p6 p_on_n_p5 p_on_n_p4 p_on_n_p3 p_on_n_p2 p_on_n_p1 p_on_n_p0
 + n_on_p7 n_on_p6 n_on_p5 n_on_p4 n_on_p3 n_on_p2 n_on_p1 n_on_p0
 + p_on_n_n7 p_on_n_n6 p_on_n_n5 p_on_n_n4 p_on_n_n3 p_on_n_n2 p_on_n_n1 p_on_n_n0
@@ -120,7 +127,7 @@ aout [
 vreplica_supply replica_vdd 0 pwl(0 0 100n {vdd})
 vreplica_in replica_source 0 pwl(0 0.9 200n 0.9 1000n 0.25 1002n 0)
 rreplica_in replica_source replica_in 100
-xreplica replica_in replica_in replica_outp replica_outn replica_vdd 0 preamp
+xreplica replica_in replica_in replica_outp replica_outn replica_vdd replica_vdd 0 preamp
 
 * converter
 xcore vinp vinn vrefp vrefn clk comp
@@ -128,7 +135,7 @@ xcore vinp vinn vrefp vrefn clk comp
 + n_on_p7 n_on_p6 n_on_p5 n_on_p4 n_on_p3 n_on_p2 n_on_p1 n_on_p0
 + p_on_n_n7 p_on_n_n6 p_on_n_n5 p_on_n_n4 p_on_n_n3 p_on_n_n2 p_on_n_n1 p_on_n_n0
 + n_on_n7 n_on_n6 n_on_n5 n_on_n4 n_on_n3 n_on_n2 n_on_n1 n_on_n0
-+ term_p_on_n_p term_n_on_p term_p_on_n_n term_n_on_n track track_n top_reset_n
++ term_p_on_n_p term_n_on_p term_p_on_n_n term_n_on_n track track_n top_reset_n bias_on compare_on
 + vdd vdd_tg 0 adc_core
 
 .control

@@ -23,7 +23,7 @@ rinn src_n inn 100
 xctopp inp 0 cap_cmim w=20.8u l=20.8u
 xctopn inn 0 cap_cmim w=20.8u l=20.8u
 
-xcomp inp inn clk comp comp_n vdd 0 comparator
+xcomp inp inn clk vdd comp comp_n vdd 0 comparator
 
 * estimated wire and flip-flop input
 cloadcomp comp 0 5f

@@ -20,7 +20,7 @@ xarray in_p in_n vrefp vrefn top_p top_n mid_p mid_n
 + vdd vdd 0 dac_core
 
 * the comparator as the top-plate load, held in precharge
-xcomparator top_n top_p 0 comparator_out comparator_out_n vdd 0 comparator
+xcomparator top_n top_p 0 vdd comparator_out comparator_out_n vdd 0 comparator
 
 * inputs at mid-scale, TGs open
 vin_p in_p_source 0 dc 0.6

@@ -17,7 +17,7 @@ vclk clk 0 dc 0
 vinp inp 0 dc {vcm} ac 1
 vinn inn 0 dc {vcm}
 
-xcomp inp inn clk comp comp_n vdd 0 comparator
+xcomp inp inn clk vdd comp comp_n vdd 0 comparator
 cloadcomp comp 0 5f
 
 .control

@@ -20,7 +20,7 @@ xarray in_p in_n vrefp vrefn top_p top_n mid_p mid_n
 + vdd vdd 0 dac_core
 
 * the comparator as the top-plate load, held in precharge
-xcomparator top_n top_p 0 comparator_out comparator_out_n vdd 0 comparator
+xcomparator top_n top_p 0 vdd comparator_out comparator_out_n vdd 0 comparator
 
 * top and mid reset gate
 * The reset and TG gates pass two buffers and the driver gates one, so the drivers release first at F0.

@@ -1,6 +1,6 @@
 * comparator: preamp, StrongARM and SR latch
-.subckt comparator inp inn clk comp comp_n vdd vss
-xpreamp inp inn preoutp preoutn vdd vss preamp
+.subckt comparator inp inn clk bias_on comp comp_n vdd vss
+xpreamp inp inn preoutp preoutn bias_on vdd vss preamp
 xstrongarm preoutp preoutn clk latchp latchn vdd vss strongarm
 
 * the StrongARM's outn falls when inp is higher, so it sets comp

@@ -1,9 +1,17 @@
 * preamp: resistively loaded NMOS pair with a mirrored tail
-.subckt preamp inp inn outp outn vdd vss
+.subckt preamp inp inn outp outn bias_on vdd vss
+
+* bias switch
+* In standby the PMOS opens the resistor's supply end and the NMOS pulls the bias node to vss, so the
+* tail carries no current. The PMOS adds under 1 % to the 79 kohm resistor when on.
+xpenable bias_off bias_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnenable bias_off bias_on vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpswitch bias_top bias_off vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnpull bias bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bias
 * 79 kohm at wcs gives the diode 8.4 uA at ss
-xrbias vdd bias vss rppd w=0.5u l=140u
+xrbias bias_top bias vss rppd w=0.5u l=140u
 * 2.1 uA/um, gm/ID about 21 at ss, L 0.5 um (gmid_nmos), for a tail that saturates near 0.1 V.
 * A longer tail has less output conductance, but its gate loads the bias node so much that the node
 * recovers in about 7 ns from the kick of each decision, and the top plate drifts with it.
