@@ -195,3 +195,62 @@ def preamp_headroom(plates, tails, vdsat):
     rows = [(plate - (plate - tail) - vdsat, index, plate, plate - tail)
             for index, (plate, tail) in enumerate(zip(plates, tails))]
     return min(rows)
+
+
+def ideal_code(input_mv, lsb_mv):
+    """The code that an ideal converter gives for a differential input, with 127/128 at 0 V."""
+    if lsb_mv <= 0:
+        raise MeasurementError(f"the LSB must be positive, not {lsb_mv} mV")
+    return min(255, max(0, math.floor(input_mv / lsb_mv) + 128))
+
+
+def valid_codes_off_ideal(codes, inputs_mv, valid_high, valid_pulses, lsb_mv):
+    """Conversions of a run that missed their ideal code.
+
+    codes, inputs_mv and valid_high hold, for each conversion that the run expects, the code read
+    after its end, the input applied at its sampling instant and whether valid was high when the code
+    was read. A code read while valid was low counts as off, and so does each valid pulse that the run
+    has too many or too few. Returns (count, [ideal code of each conversion]).
+    """
+    if not codes or not len(codes) == len(inputs_mv) == len(valid_high):
+        raise MeasurementError("need a code, an input and a valid level for each conversion")
+    if any(code != int(code) or not 0 <= code <= 255 for code in codes):
+        raise MeasurementError(f"codes out of range: {codes}")
+    if valid_pulses != int(valid_pulses) or valid_pulses < 0 or any(high not in (0, 1) for high in valid_high):
+        raise MeasurementError(f"valid must be counted in whole pulses and read as 0 or 1, not {valid_pulses} and {valid_high}")
+    ideal = [ideal_code(level, lsb_mv) for level in inputs_mv]
+    missed = sum(code != target or not high for code, target, high in zip(codes, ideal, valid_high))
+    return missed + abs(int(valid_pulses) - len(codes)), ideal
+
+
+def interpolate(points, x):
+    """Linear interpolation in (x, y) points given in any order; x outside them is an error."""
+    points = sorted(points)
+    if len(points) < 2 or not points[0][0] <= x <= points[-1][0]:
+        raise MeasurementError(f"{x:.4g} lies outside the points")
+    for (low, low_y), (high, high_y) in zip(points, points[1:]):
+        if low <= x <= high:
+            return low_y if high == low else low_y + (high_y - low_y) * (x - low) / (high - low)
+    raise MeasurementError(f"no points around {x:.4g}")
+
+
+def tail_settling(currents, levels, replica_levels, replica_currents):
+    """Largest deviation of the preamp tail from its final current at the sampling instants, in percent.
+
+    currents and levels are the tail's drain current and its drain (tail node) voltage at each
+    sampling instant. The final current at a level is that of a replica tail whose bias has been on
+    throughout, read from its curve of current against tail node voltage, so a sampling instant at
+    another plate level is not taken for an unsettled bias. Returns (worst |deviation| in percent,
+    index of that instant, [final current at each instant]).
+    """
+    if not currents or len(currents) != len(levels):
+        raise MeasurementError("need a tail current and a tail level at each sampling instant")
+    if len(replica_levels) != len(replica_currents):
+        raise MeasurementError("need a replica current at each replica level")
+    curve = list(zip(replica_levels, replica_currents))
+    finals = [interpolate(curve, level) for level in levels]
+    if any(final <= 0 for final in finals):
+        raise MeasurementError("the replica tail carries no current at a sampling instant's level")
+    deviations = [abs(current / final - 1) * 100 for current, final in zip(currents, finals)]
+    worst = max(range(len(deviations)), key=deviations.__getitem__)
+    return deviations[worst], worst, finals

@@ -1,6 +1,6 @@
 """Post-processing of bench runs: reads the deck's log in $SIGNOFF_DIR and prints the figures.
 
-    python3 -m acabridge.post adc|steps|decision|sampling [LOG]
+    python3 -m acabridge.post adc|triggered|steps|decision|sampling [LOG]
 """
 
 import os
@@ -38,7 +38,7 @@ def sampling(values):
     return [f"tau_spread_ps = {spread:.6g}", f"tau_min_ps = {least:.6g}", f"tau_max_ps = {most:.6g}"]
 
 
-def adc(values):
+def _codes(values):
     conversions = len(measure.IDEAL_CODES)
     codes = [int(round(code)) for code in measure.need(values, [f"code_{index}" for index in range(conversions)])]
     error, offset = measure.code_error(codes)
@@ -51,24 +51,31 @@ def adc(values):
     lines.append(f"bit_weight_error_pct = {measure.weight_error_pct(weights):.6g}")
     lsb = sum(weights) / 255
     lines += [f"bit_{bit}_weight_lsb = {weight / lsb:.6g}" for bit, weight in enumerate(weights)]
+    return lines
 
+
+def _power(values):
     vdd, vrefp, vrefn = measure.need(values, ["level_vdd", "level_vrefp", "level_vrefn"])
     currents = measure.need(values, ["iavg_vdd", "iavg_tg", "iavg_vrefp", "iavg_vrefn"])
     shares = [measure.power_uw([(volts, current)]) for volts, current in zip((vdd, vdd, vrefp, vrefn), currents)]
     # a reference that sinks current burns power in its own buffer, so every share counts by its size
-    lines.append(f"power_uw = {sum(abs(share) for share in shares):.6g}")
+    lines = [f"power_uw = {sum(abs(share) for share in shares):.6g}"]
     lines += [f"{name}_power_uw = {share:.6g}" for name, share in zip(("supply", "tg_buffer", "vrefp", "vrefn"), shares)]
+    return lines
 
+
+def _margins(values, conversions):
     gaps = measure.need(values, [f"gap_ns_{index}" for index in range(conversions)])
-    lines.append(f"release_gap_ns = {min(gaps):.6g}")
+    lines = [f"release_gap_ns = {min(gaps):.6g}"]
 
+    [vdd] = measure.need(values, ["level_vdd"])
     nodes = ("top_p", "top_n", "mid_p", "mid_n")
     peaks = dict(zip(nodes, measure.need(values, [f"peak_{node}" for node in nodes])))
     margin, _ = measure.node_margin(vdd, peaks)
     lines.append(f"node_margin_mv = {margin * 1e3:.6g}")
     lines += [f"{name}_peak_v = {peak:.6g}" for name, peak in peaks.items()]
 
-    decisions = 8 * conversions
+    decisions = 8 * len(measure.IDEAL_CODES)
     plates = measure.need(values, [f"vplate_{index}" for index in range(decisions)])
     tails = measure.need(values, [f"vtail_{index}" for index in range(decisions)])
     levels = measure.need(values, [f"replica_tail_v_{index}" for index in range(REPLICA_POINTS)])
@@ -82,7 +89,46 @@ def adc(values):
     return lines
 
 
-FIGURES = {"adc": adc, "steps": steps, "decision": decision, "sampling": sampling}
+def adc(values):
+    return _codes(values) + _power(values) + _margins(values, len(measure.IDEAL_CODES))
+
+
+def triggered(values):
+    """The continuous figures of adc less its power (the run stands by after the input set), and the
+    figures of every conversion, the standby and the wake-up."""
+    [count] = measure.need(values, ["conversions"])
+    if count != int(count) or count < len(measure.IDEAL_CODES):
+        raise measure.MeasurementError(f"the run counts {count} conversions, fewer than the input set")
+    conversions = range(int(count))
+    lines = _codes(values) + _margins(values, len(conversions))
+
+    vrefp, vrefn = measure.need(values, ["level_vrefp", "level_vrefn"])
+    lsb_mv = 2 * (vrefp - vrefn) / 256 * 1e3
+    codes = [int(round(code)) for code in measure.need(values, [f"code_{index}" for index in conversions])]
+    inputs = measure.need(values, [f"input_mv_{index}" for index in conversions])
+    valid = [int(round(high)) for high in measure.need(values, [f"valid_high_{index}" for index in conversions])]
+    [pulses] = measure.need(values, ["valid_pulses"])
+    off, ideal = measure.valid_codes_off_ideal(codes, inputs, valid, pulses, lsb_mv)
+    lines.append(f"valid_codes_off_ideal = {off}")
+    lines += [f"raw_code_{index} = {code}" for index, code in enumerate(codes) if index >= len(measure.IDEAL_CODES)]
+    lines += [f"ideal_code_{index} = {target}" for index, target in enumerate(ideal)]
+
+    supplies = measure.need(values, ["standby_vdd", "standby_tg", "standby_vrefp", "standby_vrefn"])
+    lines.append(f"standby_current_ua = {(supplies[0] + supplies[1]) * 1e6:.6g}")
+    lines += [f"standby_{name}_ua = {current * 1e6:.6g}" for name, current in zip(("vdd", "tg", "vrefp", "vrefn"), supplies)]
+
+    currents = measure.need(values, [f"tail_f1_a_{index}" for index in conversions])
+    levels = measure.need(values, [f"tail_f1_v_{index}" for index in conversions])
+    replica_levels = measure.need(values, [f"replica_tail_v_{index}" for index in range(REPLICA_POINTS)])
+    replica_currents = measure.need(values, [f"replica_tail_a_{index}" for index in range(REPLICA_POINTS)])
+    worst, index, finals = measure.tail_settling(currents, levels, replica_levels, replica_currents)
+    lines += [f"tail_settling_pct = {worst:.6g}", f"tail_settling_conversion = {index}"]
+    lines += [f"tail_f1_ua_{index} = {current * 1e6:.6g}" for index, current in enumerate(currents)]
+    lines += [f"tail_final_ua_{index} = {final * 1e6:.6g}" for index, final in enumerate(finals)]
+    return lines
+
+
+FIGURES = {"adc": adc, "triggered": triggered, "steps": steps, "decision": decision, "sampling": sampling}
 
 
 def main(argv):

@@ -20,6 +20,7 @@ xarray vinp vinn vrefp vrefn top_p top_n mid_p mid_n
 * comp = 1 keeps the trial bit, which is when the P top plate sits below the N top plate.
 xgate clk compare_on clk_gated vdd vss clock_gate
 xbuf_clk clk_gated clk_cmp vdd vss buffer
+* small, since it drives only the preamp's enable inverter, and the bias has 35 ns to settle
 xbuf_bias bias_on bias_on_buffered vdd vss buffer wn=0.3u wp=0.6u
 xcmp top_n top_p clk_cmp bias_on_buffered comp comp_n vdd vss comparator
 

@@ -3,15 +3,24 @@
 
 * bias switch
 * In standby the PMOS opens the resistor's supply end and the NMOS pulls the bias node to vss, so the
-* tail carries no current. The PMOS adds under 1 % to the 79 kohm resistor when on.
+* tail carries only its leakage (4 nA at typical, 0.39 uA at 1.32 V, fast, 105 C).
+* The inverter drives about 4 fF of switch gates, so minimum devices serve.
 xpenable bias_off bias_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xnenable bias_off bias_on vss vss sg13_lv_nmos w=0.3u l=0.13u
+* About 1.2 kohm on at every corner (10 to 12 mV at the diode current), which the resistor gives back
+* by being 2 um shorter. Off, it leaks 15 nA into the pull-down at 1.32 V, fast, 105 C, and a wider
+* switch would leak more for a drop that the resistor already absorbs.
 xpswitch bias_top bias_off vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Holds the bias node within 40 uV of vss against that leakage, and itself leaks 0.5 nA, under 0.01 %
+* of the diode current, while the bias is on.
 xnpull bias bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bias
-* 79 kohm at wcs gives the diode 8.4 uA at ss
-xrbias bias_top bias vss rppd w=0.5u l=140u
+* 78 kohm at wcs, 79 kohm with the switch, gives the diode 8.4 uA at ss. When bias_on rises, the node
+* charges through the resistor into about 100 fF of gates until the diode conducts, and then settles
+* on the diode's 1/gm, so the tail is within 1 % of its final current 4.6 ns later at 1.08 V, slow,
+* -40 C, well inside the 35 ns from a registered start to the sampling instant.
+xrbias bias_top bias vss rppd w=0.5u l=138u
 * 2.1 uA/um, gm/ID about 21 at ss, L 0.5 um (gmid_nmos), for a tail that saturates near 0.1 V.
 * A longer tail has less output conductance, but its gate loads the bias node so much that the node
 * recovers in about 7 ns from the kick of each decision, and the top plate drifts with it.
