@@ -20,31 +20,31 @@ acabridge whole converter, supply ramp, reset at its end, start-up count and the
 vstart start_source 0 pwl(0 0 100n {vdd})
 
 * inputs about the common mode
-* Conversion k samples at 610 ns + k x 100 ns, and the next input is applied 20 ns later, after its
+* Conversion k samples at 810 ns + k x 100 ns, and the next input is applied 20 ns later, after its
 * TGs have opened.
 vinp_source vinp_source_node input_cm_node pwl(
-+ 0 0 100n {input0/2} 630n {input0/2} 631n {input1/2} 730n {input1/2} 731n {input2/2}
-+ 830n {input2/2} 831n {input3/2} 930n {input3/2} 931n {input4/2} 1030n {input4/2} 1031n {input5/2}
-+ 1130n {input5/2} 1131n {input6/2} 1230n {input6/2} 1231n {input7/2}
++ 0 0 100n {input0/2} 830n {input0/2} 831n {input1/2} 930n {input1/2} 931n {input2/2}
++ 1030n {input2/2} 1031n {input3/2} 1130n {input3/2} 1131n {input4/2} 1230n {input4/2} 1231n {input5/2}
++ 1330n {input5/2} 1331n {input6/2} 1430n {input6/2} 1431n {input7/2}
 + )
 vinn_source vinn_source_node input_cm_node pwl(
-+ 0 0 100n {-input0/2} 630n {-input0/2} 631n {-input1/2} 730n {-input1/2} 731n {-input2/2}
-+ 830n {-input2/2} 831n {-input3/2} 930n {-input3/2} 931n {-input4/2} 1030n {-input4/2} 1031n {-input5/2}
-+ 1130n {-input5/2} 1131n {-input6/2} 1230n {-input6/2} 1231n {-input7/2}
++ 0 0 100n {-input0/2} 830n {-input0/2} 831n {-input1/2} 930n {-input1/2} 931n {-input2/2}
++ 1030n {-input2/2} 1031n {-input3/2} 1130n {-input3/2} 1131n {-input4/2} 1230n {-input4/2} 1231n {-input5/2}
++ 1330n {-input5/2} 1331n {-input6/2} 1430n {-input6/2} 1431n {-input7/2}
 + )
 
 .control
-tran 50p 1412n
+tran 50p 1612n
 .endc
 
 .include $ROOT/benches/adc_figures.inc
 
 .control
 * mean currents over the eight whole conversions, F1 to F1
-meas tran iavg_vdd avg i(vsupply) from=610.05n to=1410.05n
-meas tran iavg_tg avg i(vsupply_tg) from=610.05n to=1410.05n
-meas tran iavg_vrefp avg i(vrefp_source) from=610.05n to=1410.05n
-meas tran iavg_vrefn avg i(vrefn_source) from=610.05n to=1410.05n
+meas tran iavg_vdd avg i(vsupply) from=810.05n to=1610.05n
+meas tran iavg_tg avg i(vsupply_tg) from=810.05n to=1610.05n
+meas tran iavg_vrefp avg i(vrefp_source) from=810.05n to=1610.05n
+meas tran iavg_vrefn avg i(vrefn_source) from=810.05n to=1610.05n
 * a source's current flows into its + terminal, so the current delivered is its negative
 foreach supply vdd tg vrefp vrefn
   let delivered = -iavg_$supply

@@ -24,8 +24,8 @@ vclock clk_source 0 pulse(0 {vdd} 105n 100p 100p 4.9n 10n)
 rclock clk_source clk 50
 
 * reset released at the end of the supply ramp, 10 ns before the first falling edge
-* The start-up count then ends at the 50th falling edge (600 ns), and the first sampling instant F1
-* is the next one, at 610 ns.
+* The start-up count then ends at the 70th falling edge (800 ns), and the first sampling instant F1
+* is the next one, at 810 ns.
 vreset rst_source 0 pwl(0 0 100n 0 100.1n {vdd})
 rreset rst_source rst_n 50
 rstart start_source start 50

@@ -1,5 +1,5 @@
 * acabridge whole-circuit figures of the eight continuous conversions, after the deck's transient
-* Conversion k samples at F1 = 610 ns + k x 100 ns, decides at R3 to R0' (F1 + 15 ns to F1 + 85 ns)
+* Conversion k samples at F1 = 810 ns + k x 100 ns, decides at R3 to R0' (F1 + 15 ns to F1 + 85 ns)
 * and updates data and valid at the F0 that ends it (F1 + 90 ns).
 .control
 
@@ -14,7 +14,7 @@ let vth = level_vdd/2
 
 * raw codes, 5 ns after the F0 that ends each conversion
 foreach conversion 0 1 2 3 4 5 6 7
-  let sample = 705.05e-9 + $conversion*100e-9
+  let sample = 905.05e-9 + $conversion*100e-9
   let code = 0
   foreach bit 0 1 2 3 4 5 6 7
     meas tran level find v(data$bit) at=$&sample
@@ -28,7 +28,7 @@ let top = v(xcore.top_p) - v(xcore.top_n)
 let plate = (v(xcore.top_p) + v(xcore.top_n))/2
 * numbered conversion x 8 + step, since a control loop can't join two numbers into one name
 foreach sample_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let sample = 624.8e-9 + floor($sample_index/8)*100e-9 + ($sample_index - 8*floor($sample_index/8))*10e-9
+  let sample = 824.8e-9 + floor($sample_index/8)*100e-9 + ($sample_index - 8*floor($sample_index/8))*10e-9
   meas tran settled find top at=$&sample
   echo "vtop_$sample_index = $&settled"
   meas tran plate_level find plate at=$&sample
@@ -52,7 +52,7 @@ echo "replica_bias_a = $&delivered"
 
 * largest top and mid node voltages from the first sampling instant to the end of the run
 foreach node top_p top_n mid_p mid_n
-  meas tran node_peak max v(xcore.$node) from=610n
+  meas tran node_peak max v(xcore.$node) from=810n
   echo "peak_$node = $&node_peak"
 end
 
@@ -83,7 +83,7 @@ echo "drive_while_tracking_ns = $&drive_while_tracking_ns"
 
 * break-before-make at the F0 that ends each conversion: last release to first TG or switch closing
 foreach conversion 0 1 2 3 4 5 6 7
-  let window = 698e-9 + $conversion*100e-9
+  let window = 898e-9 + $conversion*100e-9
   meas tran release_time when released=0.5 rise=1 from=$&window
   meas tran close_time when closed=0.5 rise=1 from=$&window
   let gap = (close_time - release_time)*1e9
@@ -104,10 +104,10 @@ if tap_ratio gt 1.1
 end
 
 * high time of a gated comparator clock pulse against the bit clock's, at R3 of the first conversion
-meas tran clock_rise when v(clk)=$&vth rise=1 from=624n
-meas tran clock_fall when v(clk)=$&vth fall=1 from=624n
-meas tran gated_rise when v(xcore.clk_gated)=$&vth rise=1 from=624n
-meas tran gated_fall when v(xcore.clk_gated)=$&vth fall=1 from=624n
+meas tran clock_rise when v(clk)=$&vth rise=1 from=824n
+meas tran clock_fall when v(clk)=$&vth fall=1 from=824n
+meas tran gated_rise when v(xcore.clk_gated)=$&vth rise=1 from=824n
+meas tran gated_fall when v(xcore.clk_gated)=$&vth fall=1 from=824n
 let gated_high_error_ps = ((gated_fall - gated_rise) - (clock_fall - clock_rise))*1e12
 echo "gated_high_error_ps = $&gated_high_error_ps"
 .endc

@@ -18,41 +18,41 @@ acabridge whole converter, the input set back to back, then standby, a single st
 
 * start
 * Held high through the eight conversions of the input set, low before the rising edge ahead of
-* their last F0 (1400 ns), so the converter stands by from there. A single high rising edge at
-* 1705 ns gives conversion 8 (F1 at 1740 ns, data at 1830 ns), after which it stands by again, and
-* start held high from 1831 ns gives conversions 9 and 10 (F1 at 1870 ns and 1970 ns).
-vstart start_source 0 pwl(0 0 100n {vdd} 1391n {vdd} 1391.1n 0 1701n 0 1701.1n {vdd} 1709n {vdd} 1709.1n 0
-+ 1831n 0 1831.1n {vdd})
+* their last F0 (1600 ns), so the converter stands by from there. A single high rising edge at
+* 1905 ns gives conversion 8 (F1 at 1940 ns, data at 2030 ns), after which it stands by again, and
+* start held high from 2031 ns gives conversions 9 and 10 (F1 at 2070 ns and 2170 ns).
+vstart start_source 0 pwl(0 0 100n {vdd} 1591n {vdd} 1591.1n 0 1901n 0 1901.1n {vdd} 1909n {vdd} 1909.1n 0
++ 2031n 0 2031.1n {vdd})
 
 * inputs about the common mode
 * Each input is applied 20 ns after the F1 of the conversion before it. Conversion 8 takes input4,
 * conversion 9 input3 and conversion 10 input7.
 vinp_source vinp_source_node input_cm_node pwl(
-+ 0 0 100n {input0/2} 630n {input0/2} 631n {input1/2} 730n {input1/2} 731n {input2/2}
-+ 830n {input2/2} 831n {input3/2} 930n {input3/2} 931n {input4/2} 1030n {input4/2} 1031n {input5/2}
-+ 1130n {input5/2} 1131n {input6/2} 1230n {input6/2} 1231n {input7/2} 1330n {input7/2} 1331n {input4/2}
-+ 1760n {input4/2} 1761n {input3/2} 1890n {input3/2} 1891n {input7/2}
++ 0 0 100n {input0/2} 830n {input0/2} 831n {input1/2} 930n {input1/2} 931n {input2/2}
++ 1030n {input2/2} 1031n {input3/2} 1130n {input3/2} 1131n {input4/2} 1230n {input4/2} 1231n {input5/2}
++ 1330n {input5/2} 1331n {input6/2} 1430n {input6/2} 1431n {input7/2} 1530n {input7/2} 1531n {input4/2}
++ 1960n {input4/2} 1961n {input3/2} 2090n {input3/2} 2091n {input7/2}
 + )
 vinn_source vinn_source_node input_cm_node pwl(
-+ 0 0 100n {-input0/2} 630n {-input0/2} 631n {-input1/2} 730n {-input1/2} 731n {-input2/2}
-+ 830n {-input2/2} 831n {-input3/2} 930n {-input3/2} 931n {-input4/2} 1030n {-input4/2} 1031n {-input5/2}
-+ 1130n {-input5/2} 1131n {-input6/2} 1230n {-input6/2} 1231n {-input7/2} 1330n {-input7/2} 1331n {-input4/2}
-+ 1760n {-input4/2} 1761n {-input3/2} 1890n {-input3/2} 1891n {-input7/2}
++ 0 0 100n {-input0/2} 830n {-input0/2} 831n {-input1/2} 930n {-input1/2} 931n {-input2/2}
++ 1030n {-input2/2} 1031n {-input3/2} 1130n {-input3/2} 1131n {-input4/2} 1230n {-input4/2} 1231n {-input5/2}
++ 1330n {-input5/2} 1331n {-input6/2} 1430n {-input6/2} 1431n {-input7/2} 1530n {-input7/2} 1531n {-input4/2}
++ 1960n {-input4/2} 1961n {-input3/2} 2090n {-input3/2} 2091n {-input7/2}
 + )
 
 .control
 save v(valid) v(vinp_source_node) v(vinn_source_node)
 save @n.xcore.xcmp.xpreamp.xntail.nsg13_lv_nmos[ids] @n.xreplica.xntail.nsg13_lv_nmos[ids]
-tran 50p 2066n
+tran 50p 2266n
 .endc
 
 .include $ROOT/benches/adc_figures.inc
 
 .control
 * sampling instants F1 of conversions 8 to 10
-let first = 1740.05e-9
-let second = 1870.05e-9
-let third = 1970.05e-9
+let first = 1940.05e-9
+let second = 2070.05e-9
+let third = 2170.05e-9
 let conversions = 11
 echo "conversions = $&conversions"
 
@@ -72,7 +72,7 @@ end
 * needs its new name here and in the save above.
 let applied_input = v(vinp_source_node) - v(vinn_source_node)
 foreach conversion 0 1 2 3 4 5 6 7 8 9 10
-  let sample = 610.05e-9 + $conversion*100e-9
+  let sample = 810.05e-9 + $conversion*100e-9
   if $conversion ge 8
     let sample = first + ($conversion gt 8)*(second - first) + ($conversion gt 9)*(third - second)
   end
@@ -114,11 +114,11 @@ foreach conversion 8 9 10
   echo "gap_ns_$conversion = $&gap"
 end
 
-* mean currents over the last 100 ns of the standby, before start rises at 1701 ns
-meas tran standby_vdd avg i(vsupply) from=1600n to=1700n
-meas tran standby_tg avg i(vsupply_tg) from=1600n to=1700n
-meas tran standby_vrefp avg i(vrefp_source) from=1600n to=1700n
-meas tran standby_vrefn avg i(vrefn_source) from=1600n to=1700n
+* mean currents over the last 100 ns of the standby, before start rises at 1901 ns
+meas tran standby_vdd avg i(vsupply) from=1800n to=1900n
+meas tran standby_tg avg i(vsupply_tg) from=1800n to=1900n
+meas tran standby_vrefp avg i(vrefp_source) from=1800n to=1900n
+meas tran standby_vrefn avg i(vrefn_source) from=1800n to=1900n
 foreach supply vdd tg vrefp vrefn
   let delivered = -standby_$supply
   echo "standby_$supply = $&delivered"
@@ -126,7 +126,7 @@ end
 
 * comparator clock pulses from the F0 that starts the standby to the F1 after the wake
 let gated = v(xcore.clk_gated) gt vth
-let gated_rises = (gated[1,points-1] gt gated[0,points-2]) and (time[1,points-1] gt 1401e-9) and (time[1,points-1] lt 1740e-9)
+let gated_rises = (gated[1,points-1] gt gated[0,points-2]) and (time[1,points-1] gt 1601e-9) and (time[1,points-1] lt 1940e-9)
 let standby_clock_pulses = floor(mean(gated_rises)*length(gated_rises) + 0.5)
 echo "standby_clock_pulses = $&standby_clock_pulses"
 .endc
