@@ -70,6 +70,19 @@ def power_uw(supplies):
     return sum(volts * current for volts, current in supplies) * 1e6
 
 
+def conversion_energy_pj(levels, window_currents, standby_currents, window_ns):
+    """Energy of one conversion above the standby, from the mean currents of each source over a window
+    that holds the whole conversion and over the standby. A reference that sinks current burns power
+    in its own buffer, so each source counts by the size of its power, as in the power row."""
+    if not len(levels) == len(window_currents) == len(standby_currents) or not levels:
+        raise MeasurementError("need one level, one window current and one standby current for each source")
+    if window_ns <= 0:
+        raise MeasurementError(f"the window must be positive, not {window_ns} ns")
+    excess = sum(abs(volts * during) - abs(volts * standing)
+                 for volts, during, standing in zip(levels, window_currents, standby_currents))
+    return excess * window_ns * 1e3
+
+
 def worst_decision(times_ns):
     """The slower of the comparator decisions for the two input polarities."""
     if len(times_ns) != 2 or any(time <= 0 for time in times_ns):

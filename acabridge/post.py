@@ -117,6 +117,12 @@ def triggered(values):
     lines.append(f"standby_current_ua = {(supplies[0] + supplies[1]) * 1e6:.6g}")
     lines += [f"standby_{name}_ua = {current * 1e6:.6g}" for name, current in zip(("vdd", "tg", "vrefp", "vrefn"), supplies)]
 
+    [vdd, window_ns] = measure.need(values, ["level_vdd", "triggered_window_ns"])
+    during = measure.need(values, ["triggered_vdd", "triggered_tg", "triggered_vrefp", "triggered_vrefn"])
+    energy = measure.conversion_energy_pj([vdd, vdd, vrefp, vrefn], during, supplies, window_ns)
+    standby_power = sum(abs(volts * current) for volts, current in zip([vdd, vdd, vrefp, vrefn], supplies))
+    lines += [f"triggered_energy_pj = {energy:.6g}", f"standby_power_uw = {standby_power * 1e6:.6g}"]
+
     currents = measure.need(values, [f"tail_f1_a_{index}" for index in conversions])
     levels = measure.need(values, [f"tail_f1_v_{index}" for index in conversions])
     replica_levels = measure.need(values, [f"replica_tail_v_{index}" for index in range(REPLICA_POINTS)])

@@ -124,6 +124,19 @@ foreach supply vdd tg vrefp vrefn
   echo "standby_$supply = $&delivered"
 end
 
+* mean currents over the single triggered conversion, from the rising edge that registers start to
+* 5 ns after its F0, for the energy of one conversion above the standby
+meas tran triggered_vdd avg i(vsupply) from=1905n to=2035n
+meas tran triggered_tg avg i(vsupply_tg) from=1905n to=2035n
+meas tran triggered_vrefp avg i(vrefp_source) from=1905n to=2035n
+meas tran triggered_vrefn avg i(vrefn_source) from=1905n to=2035n
+let triggered_window_ns = 130
+echo "triggered_window_ns = $&triggered_window_ns"
+foreach supply vdd tg vrefp vrefn
+  let delivered = -triggered_$supply
+  echo "triggered_$supply = $&delivered"
+end
+
 * comparator clock pulses from the F0 that starts the standby to the F1 after the wake
 let gated = v(xcore.clk_gated) gt vth
 let gated_rises = (gated[1,points-1] gt gated[0,points-2]) and (time[1,points-1] gt 1601e-9) and (time[1,points-1] lt 1940e-9)

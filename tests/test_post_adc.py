@@ -147,7 +147,8 @@ TRIGGERED_CODES = [128, 127, 252]
 
 
 def triggered_record(codes=TRIGGERED_CODES, valid_high=(1,) * 11, pulses=11, tails=None,
-                     standby=(0.4e-6, 0.05e-6, 12.5e-6, -12.5e-6)):
+                     standby=(0.4e-6, 0.05e-6, 12.5e-6, -12.5e-6),
+                     triggered=(50.4e-6, 5.05e-6, 22.5e-6, -12.5e-6)):
     text = adc_record()
     lines = [line for line in text.splitlines() if not line.startswith("iavg_")]
     conversions = len(measure.IDEAL_CODES) + len(codes)
@@ -158,6 +159,8 @@ def triggered_record(codes=TRIGGERED_CODES, valid_high=(1,) * 11, pulses=11, tai
     lines.append(f"valid_pulses = {pulses}")
     lines += [f"gap_ns_{index} = 0.3" for index in range(8, conversions)]
     lines += [f"standby_{name} = {current}" for name, current in zip(("vdd", "tg", "vrefp", "vrefn"), standby)]
+    lines.append("triggered_window_ns = 130")
+    lines += [f"triggered_{name} = {current}" for name, current in zip(("vdd", "tg", "vrefp", "vrefn"), triggered)]
     levels, _ = replica_curve()
     lines += [f"replica_tail_a_{index} = {50e-6 * min(level / 0.1, 1)}" for index, level in enumerate(levels)]
     tails = tails or [50e-6] * conversions
@@ -187,6 +190,9 @@ def test_triggered_record(tmp_path):
     assert values["tail_final_ua_3"] == pytest.approx(50)
     assert values["release_gap_ns"] == pytest.approx(0.25)
     assert "power_uw" not in values
+    # 1.2 V x 50 uA + 1.2 V x 5 uA + 1.0 V x 10 uA above the standby, over 130 ns
+    assert values["triggered_energy_pj"] == pytest.approx(9.88)
+    assert values["standby_power_uw"] == pytest.approx(0.54 + 12.5 + 2.5)
 
 
 def test_triggered_record_catches_a_code_and_a_tail(tmp_path):
@@ -205,7 +211,7 @@ def test_triggered_record_counts_a_valid_in_the_start_up_count(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["conversions", "code_10", "input_mv_9", "valid_high_8", "valid_pulses",
-                                  "standby_tg", "tail_f1_a_10", "tail_f1_v_0", "replica_tail_a_40", "gap_ns_10"])
+                                  "standby_tg", "triggered_vrefp", "triggered_window_ns", "tail_f1_a_10", "tail_f1_v_0", "replica_tail_a_40", "gap_ns_10"])
 def test_triggered_record_without_a_figure_fails(tmp_path, name):
     text = "\n".join(line for line in triggered_record().splitlines() if not line.startswith(name + " "))
     assert run_triggered(tmp_path, text)[0] == 1
@@ -217,3 +223,24 @@ def test_triggered_record_with_a_garbled_current_fails(tmp_path):
 
 def test_triggered_record_shorter_than_the_input_set_fails(tmp_path):
     assert run_triggered(tmp_path, triggered_record().replace("conversions = 11", "conversions = 7"))[0] == 1
+
+
+# energy of one conversion above the standby
+
+def test_conversion_energy_counts_each_source_by_its_size():
+    # the sinking reference's extra 10 uA at 0.2 V counts as 2 uW, like a sourced one
+    energy = measure.conversion_energy_pj([1.2, 0.2], [100e-6, -22.5e-6], [0.0, -12.5e-6], 100)
+    assert energy == pytest.approx((120e-6 + 2e-6) * 100e-9 * 1e12)
+
+
+def test_conversion_energy_scales_with_the_window():
+    once = measure.conversion_energy_pj([1.2], [10e-6], [1e-6], 100)
+    assert measure.conversion_energy_pj([1.2], [10e-6], [1e-6], 200) == pytest.approx(2 * once)
+    assert once == pytest.approx(1.08)
+
+
+@pytest.mark.parametrize("levels, during, standing, window", [([1.2], [1e-6], [], 100), ([], [], [], 100),
+                                                               ([1.2], [1e-6], [0.0], 0)])
+def test_conversion_energy_with_missing_sources_or_no_window_fails(levels, during, standing, window):
+    with pytest.raises(measure.MeasurementError):
+        measure.conversion_energy_pj(levels, during, standing, window)
