@@ -243,10 +243,21 @@ def time_constants(log):
 
 LOAD_NOISE = re.compile(r"^onoise_total_n\.xcomp\.xpreamp\.(xrload[pn])\.(.+?)\s*=\s*(\S+)\s*$")
 
+BOLTZMANN = 1.380649e-23
+# Channel noise factor of the StrongARM's input pair, the short-channel figure rather than 2/3.
+CHANNEL_NOISE_GAMMA = 1.0
+LATCH_TILES = 20
+# tiles whose pair carries under this share of its largest gm are left out of the noise sum: the
+# pair is still off there, and its small weight comes through the gate overlap, not the channel
+LATCH_GM_FLOOR = 0.01
+# the tiles must hold this share of the weight of a step, or they missed part of the integration
+LATCH_COVERAGE = (0.9, 1.1)
+
 
 def comparator_noise(log):
-    """(input noise estimate in mV rms, preamp gain, {load resistor: largest output noise entry in V})."""
-    estimate, gain = values_of(log, ["comparator_noise_mv_estimate", "preamp_gain"])
+    """(preamp noise estimate in mV rms at its input, preamp gain, preamp output level in V,
+    {load resistor: largest output noise entry in V})."""
+    estimate, gain, level = values_of(log, ["preamp_noise_mv_estimate", "preamp_gain", "preamp_output_v"])
     loads = {"xrloadp": [], "xrloadn": []}
     for line in log.splitlines():
         match = LOAD_NOISE.match(line.strip())
@@ -261,8 +272,49 @@ def comparator_noise(log):
         if not max(entries) > 0:
             raise BlockError(f"the preamp load {name} makes no noise in .noise")
     if not estimate > 0 or not gain > 1:
-        raise BlockError(f"comparator noise estimate {estimate:.4g} mV with a preamp gain of {gain:.4g}")
-    return estimate, gain, {name: max(entries) for name, entries in loads.items()}
+        raise BlockError(f"preamp noise estimate {estimate:.4g} mV with a gain of {gain:.4g}")
+    if not 0 < level < 2:
+        raise BlockError(f"preamp output level of {level:.4g} V")
+    return estimate, gain, level, {name: max(entries) for name, entries in loads.items()}
+
+
+def strongarm_noise(log, temp_c):
+    """StrongARM noise estimate at its own input: (rms in V, effective window in s, tile coverage).
+
+    A tile's weight is the output difference that a pulse of its width moves, per volt-second at one
+    input, and the step weight that of a lasting input difference, per volt. The input pair's channel
+    noise of 4kT*gamma*gm, referred to its gate, is white with a density of 4kT*gamma/gm, so each tile
+    adds 4kT*gamma/gm * weight^2 * width to the output variance, which the step weight refers back to
+    the input.
+    """
+    names = ["step_weight", "tile_s"] + [f"tile_weight_{tile}" for tile in range(LATCH_TILES)]
+    names += [f"pair_gm_{tile}" for tile in range(LATCH_TILES)]
+    found = dict(zip(names, values_of(log, names)))
+    step, width = found["step_weight"], found["tile_s"]
+    if not step > 0 or not width > 0:
+        raise BlockError(f"StrongARM step weight {step:.4g} with tiles of {width:.4g} s")
+    weights = [found[f"tile_weight_{tile}"] for tile in range(LATCH_TILES)]
+    gms = [found[f"pair_gm_{tile}"] for tile in range(LATCH_TILES)]
+    coverage = sum(weights) * width / step
+    if not LATCH_COVERAGE[0] <= coverage <= LATCH_COVERAGE[1]:
+        raise BlockError(f"the StrongARM's tiles hold {coverage:.3g} of its step weight")
+    largest = max(gms)
+    if not largest > 0:
+        raise BlockError("the StrongARM's input pair never conducts")
+    density = 4 * BOLTZMANN * (temp_c + 273.15) * CHANNEL_NOISE_GAMMA
+    variance = sum(density / gm * weight ** 2 * width for weight, gm in zip(weights, gms)
+                   if gm > LATCH_GM_FLOOR * largest)
+    window = step ** 2 / (sum(weight ** 2 for weight in weights) * width)
+    return math.sqrt(variance) / step, window, coverage
+
+
+def noise_shares(preamp_mv, latch_v, gain):
+    """(StrongARM share in mV at the comparator's input, both shares added in power).
+
+    The StrongARM's noise at its own input counts through the preamp's gain.
+    """
+    strongarm = latch_v / gain * 1e3
+    return strongarm, math.hypot(preamp_mv, strongarm)
 
 
 # all block runs of one corner
@@ -297,12 +349,15 @@ def run(folder, header=None, netlist=None):
     c_unit, vcm_top, vcm_mid = values_of(cdac_log, ["c_unit_ff", "vcm_top", "vcm_mid"])
     caps, figures = cdac_fit(cdac_log, c_unit, c_comp)
     taus = time_constants(simulate(render(benches / "model_tau.sp", header, netlist), folder / "tau"))
-    [offset] = values_of(simulate(render(benches / "comparator_offset.sp", header, netlist), folder / "offset"),
-                         ["offset_mv"])
+    offset, attenuation = values_of(simulate(render(benches / "comparator_offset.sp", header, netlist),
+                                             folder / "offset"), ["comparator_offset_mv", "attenuation"])
     decision_log = simulate(render(benches / "comparator_decision.sp", header, netlist), folder / "decision")
     decision = measure.worst_decision(values_of(decision_log, ["decision_pos_ns", "decision_neg_ns"]))
-    noise, gain, loads = comparator_noise(simulate(render(benches / "model_noise.sp", header, netlist),
-                                                   folder / "noise"))
+    preamp_noise, gain, level, loads = comparator_noise(simulate(render(benches / "model_noise.sp", header, netlist),
+                                                                 folder / "noise"))
+    latch_log = simulate(render(benches / "model_latch.sp", header, netlist, {"latch_level": level}), folder / "latch")
+    latch_noise, window, coverage = strongarm_noise(latch_log, corner_value("temp"))
+    strongarm, noise = noise_shares(preamp_noise, latch_noise, gain)
 
     parameters = {"vrefp": corner_value("vrefp"), "vrefn": corner_value("vrefn"),
                   "vcm_top": vcm_top, "vcm_mid": vcm_mid, "c_unit_ff": c_unit}
@@ -312,10 +367,19 @@ def run(folder, header=None, netlist=None):
     parameters.update({"c_top_ff": caps["top"], "c_mid_ff": caps["mid"], "c_comp_ff": c_comp,
                        "unit_sigma": unit_sigma(width, length)})
     parameters.update({level_name(level): tau for level, tau in taus.items()})
+    # The model applies offset and noise at the top plates, so it takes the comparator's own figures.
     parameters.update({"offset_mv": offset, "noise_mv": noise, "decision_ns": decision,
                        "temp_c": corner_value("temp")})
 
+    # the same figures at the converter's input
+    figures["attenuation"] = attenuation
+    figures["offset_input_mv"] = measure.input_referred(offset, attenuation)
+    figures["preamp_noise_mv_estimate"] = preamp_noise
+    figures["strongarm_noise_mv_estimate"] = strongarm
     figures["comparator_noise_mv_estimate"] = noise
+    figures["input_noise_mv_estimate"] = measure.input_referred(noise, attenuation)
+    figures["strongarm_window_ps"] = window * 1e12
+    figures["strongarm_tile_coverage"] = coverage
     figures["preamp_gain"] = gain
     figures.update({f"{name[1:]}_noise_uv": entry * 1e6 for name, entry in loads.items()})
     spread, _, _ = measure.time_constant_spread(list(taus.values()))

@@ -77,11 +77,38 @@ def worst_decision(times_ns):
     return max(times_ns)
 
 
+def input_referred(at_top_plates, attenuation):
+    """A comparator figure (offset or noise) referred to the converter's input.
+
+    The top plates carry the input's difference scaled by the attenuation, the sampled units' share
+    of the top node, so a figure at the comparator counts 1/attenuation times at the input.
+    """
+    if not 0 < attenuation <= 1:
+        raise MeasurementError(f"an attenuation of {attenuation} from the input to the top plates is not a "
+                               "share of charge")
+    return at_top_plates / attenuation
+
+
 def time_constant_spread(taus):
     """Spread of the sampling time constant over the input levels: (max - min, min, max)."""
     if len(taus) < 2 or any(tau <= 0 for tau in taus):
         raise MeasurementError(f"need two or more positive time constants, not {taus}")
     return max(taus) - min(taus), min(taus), max(taus)
+
+
+def side_spreads(taus_by_side):
+    """Spread of the sampling time constant on each side, and the larger one.
+
+    taus_by_side maps each side to its time constants over the same input levels.
+    Returns (largest spread, its side, {side: (spread, min, max)}).
+    """
+    if len(taus_by_side) < 2:
+        raise MeasurementError(f"need the time constants of both sides, not {sorted(taus_by_side)}")
+    if len({len(taus) for taus in taus_by_side.values()}) != 1:
+        raise MeasurementError("the sides have time constants at different numbers of levels")
+    spreads = {side: time_constant_spread(taus) for side, taus in taus_by_side.items()}
+    side = max(spreads, key=lambda name: spreads[name][0])
+    return spreads[side][0], side, spreads
 
 
 def trial_codes(code):

@@ -19,7 +19,7 @@ CIRCUIT_DECK = ROOT / "benches" / "adc.sp"
 SAMPLES = 4096
 SIGNAL_BIN = 2039
 LEVEL_DBFS = -0.5
-SEEDS = (1, 2, 3, 4, 5)
+SEEDS = tuple(range(1, 21))
 
 # in the order of the model's parameter table
 PARAMETERS = (

@@ -1,6 +1,6 @@
 """Post-processing of bench runs: reads the deck's log in $SIGNOFF_DIR and prints the figures.
 
-    python3 -m acabridge.post adc|steps|decision|sampling [LOG]
+    python3 -m acabridge.post adc|steps|decision|sampling|offset [LOG]
 """
 
 import os
@@ -14,6 +14,9 @@ from . import measure
 # 0.1 V above it.
 TAIL_FALL = 0.05
 REPLICA_POINTS = 41
+
+# input levels of the sampling deck, 0.2 V to 1.0 V in 0.1 V steps as in the model's run
+SAMPLING_LEVELS = 9
 
 
 def steps(values):
@@ -31,11 +34,20 @@ def decision(values):
     return [f"decision_ns = {measure.worst_decision(times):.6g}"]
 
 
+def offset(values):
+    comparator, attenuation = measure.need(values, ["comparator_offset_mv", "attenuation"])
+    return [f"offset_mv = {measure.input_referred(comparator, attenuation):.6g}"]
+
+
 def sampling(values):
-    count = sum(1 for name in values if name.startswith("tau_ps_"))
-    taus = measure.need(values, [f"tau_ps_{index}" for index in range(count)])
-    spread, least, most = measure.time_constant_spread(taus)
-    return [f"tau_spread_ps = {spread:.6g}", f"tau_min_ps = {least:.6g}", f"tau_max_ps = {most:.6g}"]
+    sides = {side: measure.need(values, [f"tau_{side}_ps_{index}" for index in range(SAMPLING_LEVELS)])
+             for side in "pn"}
+    spread, _, spreads = measure.side_spreads(sides)
+    lines = [f"tau_spread_ps = {spread:.6g}"]
+    for side, (side_spread, least, most) in spreads.items():
+        lines += [f"tau_spread_{side}_ps = {side_spread:.6g}", f"tau_min_{side}_ps = {least:.6g}",
+                  f"tau_max_{side}_ps = {most:.6g}"]
+    return lines
 
 
 def adc(values):
@@ -82,7 +94,7 @@ def adc(values):
     return lines
 
 
-FIGURES = {"adc": adc, "steps": steps, "decision": decision, "sampling": sampling}
+FIGURES = {"adc": adc, "steps": steps, "decision": decision, "sampling": sampling, "offset": offset}
 
 
 def main(argv):

@@ -1,8 +1,10 @@
-* comparator decision time, 3.1 mV of each polarity
+* comparator decision time, 3.1 mV of each polarity at the comparator's inputs
 .include $ROOT/cells/comparator.spice
 
-* inputs at the plate level of a decision: the vcm_top tap (9/16 from vrefn to vrefp) less the shift
-* that conversion gives the plates, 0.63 to 0.64 V over the corners in the whole-circuit run
+* Inputs at the level the top plates have at a decision: the vcm_top tap (9/16 from vrefn to vrefp)
+* less the shift that conversion gives the plates, 0.63 to 0.64 V over the corners in the
+* whole-circuit run. The top plates carry 0.71 to 0.75 of the converter's input (the offset bench's
+* attenuation), so 3.1 mV here is about 4.2 mV at the input.
 .param conversion_shift=15m
 .param vcm={vrefn + 9/16*(vrefp - vrefn) - conversion_shift} vhalf=1.55m
 
@@ -19,7 +21,8 @@ vinn src_n 0 pwl(0 {vcm-vhalf} 11n {vcm-vhalf} 11.1n {vcm+vhalf} 21n {vcm+vhalf}
 rinp src_p inp 100
 rinn src_n inn 100
 
-* top plates, 650 fF each
+* 650 fF on each input, somewhat less than the array's top node (790 fF at typical without the
+* comparator), which the decision barely feels behind 100 ohm
 xctopp inp 0 cap_cmim w=20.8u l=20.8u
 xctopn inn 0 cap_cmim w=20.8u l=20.8u
 

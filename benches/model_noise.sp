@@ -23,16 +23,20 @@ cloadcomp comp 0 5f
 .control
 noise v(xcomp.preoutp, xcomp.preoutn) vinp dec 20 1k 100G 1
 
-* The estimate is the preamp's output noise over its whole band, referred to the input by its
-* low-frequency gain. The StrongARM's own noise, which the preamp's gain divides, is left out.
+* The preamp's share is its output noise over its whole band, referred to the input by its
+* low-frequency gain. The StrongARM's share comes from its own deck, at the output level printed here.
 setplot noise1
 let preamp_gain = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise2
 let preamp_gain = noise1.preamp_gain
-let comparator_noise_mv_estimate = onoise_total/preamp_gain*1e3
-print preamp_gain onoise_total comparator_noise_mv_estimate
+let preamp_noise_mv_estimate = onoise_total/preamp_gain*1e3
+print preamp_gain onoise_total preamp_noise_mv_estimate
 
 * every source's share of the output noise, for the load resistor check
 print all
+
+op
+let preamp_output_v = v(xcomp.preoutp)
+print preamp_output_v
 .endc
 .end

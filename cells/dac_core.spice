@@ -14,49 +14,50 @@ xvcm vrefp vrefn vcm_top vcm_mid vss vcm_divider
 * Two buffer stages from the logic, one more than the driver gates get, so the drivers release
 * before the TGs close at F0. The TG gate buffers have a supply pin of their own, so their power
 * can be read apart.
-* The first stage drives about 40 times its own input, which adds about 0.1 ns at the fast corner, so
-* that the routed logic's driver gates may lag its switch gates by 40 ps and still leave 0.24 ns of gap.
+* The first stage drives about 60 times its own input, which delays the TGs enough that the routed
+* logic's driver gates may lag its switch gates by 40 ps and still leave 0.31 ns of gap at the fast
+* corner. The second stages are 0.55 um and 1.1 um a unit, for TGs of 16 um and 24 um a unit.
 xbuf_track track tg_on vdd_tg vss buffer wn=0.3u wp=0.6u
 xbuf_track_n track_n tg_on_b vdd_tg vss buffer wn=0.3u wp=0.6u
 * 8 units
-xbuf_tg_p7 tg_on tg_gate_p7 vdd_tg vss buffer wn=3.2u wp=6.4u
-xbuf_tgb_p7 tg_on_b tg_gate_b_p7 vdd_tg vss buffer wn=3.2u wp=6.4u
+xbuf_tg_p7 tg_on tg_gate_p7 vdd_tg vss buffer wn=4.4u wp=8.8u
+xbuf_tgb_p7 tg_on_b tg_gate_b_p7 vdd_tg vss buffer wn=4.4u wp=8.8u
 xtg_p7 vinp bot_p7 tg_gate_p7 tg_gate_b_p7 vdd vss tg_switch units=8
 * 4 units
-xbuf_tg_p6 tg_on tg_gate_p6 vdd_tg vss buffer wn=1.6u wp=3.2u
-xbuf_tgb_p6 tg_on_b tg_gate_b_p6 vdd_tg vss buffer wn=1.6u wp=3.2u
+xbuf_tg_p6 tg_on tg_gate_p6 vdd_tg vss buffer wn=2.2u wp=4.4u
+xbuf_tgb_p6 tg_on_b tg_gate_b_p6 vdd_tg vss buffer wn=2.2u wp=4.4u
 xtg_p6 vinp bot_p6 tg_gate_p6 tg_gate_b_p6 vdd vss tg_switch units=4
 * 2 units
-xbuf_tg_p5 tg_on tg_gate_p5 vdd_tg vss buffer wn=0.8u wp=1.6u
-xbuf_tgb_p5 tg_on_b tg_gate_b_p5 vdd_tg vss buffer wn=0.8u wp=1.6u
+xbuf_tg_p5 tg_on tg_gate_p5 vdd_tg vss buffer wn=1.1u wp=2.2u
+xbuf_tgb_p5 tg_on_b tg_gate_b_p5 vdd_tg vss buffer wn=1.1u wp=2.2u
 xtg_p5 vinp bot_p5 tg_gate_p5 tg_gate_b_p5 vdd vss tg_switch units=2
 * 1 unit
-xbuf_tg_p4 tg_on tg_gate_p4 vdd_tg vss buffer wn=0.4u wp=0.8u
-xbuf_tgb_p4 tg_on_b tg_gate_b_p4 vdd_tg vss buffer wn=0.4u wp=0.8u
+xbuf_tg_p4 tg_on tg_gate_p4 vdd_tg vss buffer wn=0.55u wp=1.1u
+xbuf_tgb_p4 tg_on_b tg_gate_b_p4 vdd_tg vss buffer wn=0.55u wp=1.1u
 xtg_p4 vinp bot_p4 tg_gate_p4 tg_gate_b_p4 vdd vss tg_switch units=1
 * 1 unit
-xbuf_tg_pt tg_on tg_gate_pt vdd_tg vss buffer wn=0.4u wp=0.8u
-xbuf_tgb_pt tg_on_b tg_gate_b_pt vdd_tg vss buffer wn=0.4u wp=0.8u
+xbuf_tg_pt tg_on tg_gate_pt vdd_tg vss buffer wn=0.55u wp=1.1u
+xbuf_tgb_pt tg_on_b tg_gate_b_pt vdd_tg vss buffer wn=0.55u wp=1.1u
 xtg_pt vinp term_p tg_gate_pt tg_gate_b_pt vdd vss tg_switch units=1
 * 8 units
-xbuf_tg_n7 tg_on tg_gate_n7 vdd_tg vss buffer wn=3.2u wp=6.4u
-xbuf_tgb_n7 tg_on_b tg_gate_b_n7 vdd_tg vss buffer wn=3.2u wp=6.4u
+xbuf_tg_n7 tg_on tg_gate_n7 vdd_tg vss buffer wn=4.4u wp=8.8u
+xbuf_tgb_n7 tg_on_b tg_gate_b_n7 vdd_tg vss buffer wn=4.4u wp=8.8u
 xtg_n7 vinn bot_n7 tg_gate_n7 tg_gate_b_n7 vdd vss tg_switch units=8
 * 4 units
-xbuf_tg_n6 tg_on tg_gate_n6 vdd_tg vss buffer wn=1.6u wp=3.2u
-xbuf_tgb_n6 tg_on_b tg_gate_b_n6 vdd_tg vss buffer wn=1.6u wp=3.2u
+xbuf_tg_n6 tg_on tg_gate_n6 vdd_tg vss buffer wn=2.2u wp=4.4u
+xbuf_tgb_n6 tg_on_b tg_gate_b_n6 vdd_tg vss buffer wn=2.2u wp=4.4u
 xtg_n6 vinn bot_n6 tg_gate_n6 tg_gate_b_n6 vdd vss tg_switch units=4
 * 2 units
-xbuf_tg_n5 tg_on tg_gate_n5 vdd_tg vss buffer wn=0.8u wp=1.6u
-xbuf_tgb_n5 tg_on_b tg_gate_b_n5 vdd_tg vss buffer wn=0.8u wp=1.6u
+xbuf_tg_n5 tg_on tg_gate_n5 vdd_tg vss buffer wn=1.1u wp=2.2u
+xbuf_tgb_n5 tg_on_b tg_gate_b_n5 vdd_tg vss buffer wn=1.1u wp=2.2u
 xtg_n5 vinn bot_n5 tg_gate_n5 tg_gate_b_n5 vdd vss tg_switch units=2
 * 1 unit
-xbuf_tg_n4 tg_on tg_gate_n4 vdd_tg vss buffer wn=0.4u wp=0.8u
-xbuf_tgb_n4 tg_on_b tg_gate_b_n4 vdd_tg vss buffer wn=0.4u wp=0.8u
+xbuf_tg_n4 tg_on tg_gate_n4 vdd_tg vss buffer wn=0.55u wp=1.1u
+xbuf_tgb_n4 tg_on_b tg_gate_b_n4 vdd_tg vss buffer wn=0.55u wp=1.1u
 xtg_n4 vinn bot_n4 tg_gate_n4 tg_gate_b_n4 vdd vss tg_switch units=1
 * 1 unit
-xbuf_tg_nt tg_on tg_gate_nt vdd_tg vss buffer wn=0.4u wp=0.8u
-xbuf_tgb_nt tg_on_b tg_gate_b_nt vdd_tg vss buffer wn=0.4u wp=0.8u
+xbuf_tg_nt tg_on tg_gate_nt vdd_tg vss buffer wn=0.55u wp=1.1u
+xbuf_tgb_nt tg_on_b tg_gate_b_nt vdd_tg vss buffer wn=0.55u wp=1.1u
 xtg_nt vinn term_n tg_gate_nt tg_gate_b_nt vdd vss tg_switch units=1
 
 * top and mid reset switches, one buffer delay after the drivers

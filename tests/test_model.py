@@ -52,6 +52,10 @@ def test_parameters_file_needs_every_name_and_no_other(tmp_path):
         model.write_parameters(tmp_path / "extra.params", {**parameters, "gain": 1.0})
 
 
+def test_sndr_takes_the_worst_of_twenty_seeds_or_more():
+    assert len(set(model.SEEDS)) == len(model.SEEDS) >= 20
+
+
 # CDAC fit
 
 CAPS = {"7": 300.0, "6": 151.0, "5": 77.0, "4": 38.0, "term": 38.5,
@@ -163,10 +167,11 @@ def test_time_constants_of_the_recorded_run_and_their_failures():
 # comparator noise
 
 def test_noise_estimate_and_load_resistors():
-    estimate, gain, loads = blocks.comparator_noise((CASES / "model_noise.log").read_text())
-    assert estimate == pytest.approx(0.2741, rel=1e-3)
-    assert gain == pytest.approx(4.392, rel=1e-3)
-    assert loads["xrloadp"] == pytest.approx(4.534e-4, rel=1e-3)
+    estimate, gain, level, loads = blocks.comparator_noise((CASES / "model_noise.log").read_text())
+    assert estimate == pytest.approx(0.24136, rel=1e-4)
+    assert gain == pytest.approx(4.3314, rel=1e-4)
+    assert level == pytest.approx(0.90125, rel=1e-4)
+    assert loads["xrloadp"] == pytest.approx(4.1817e-4, rel=1e-4)
 
 
 def test_silent_load_resistors_fail():
@@ -187,9 +192,86 @@ def test_missing_load_resistors_fail():
 
 
 def test_garbled_noise_entry_fails():
-    text = (CASES / "model_noise.log").read_text().replace("nr1_body thermal noise = 3.63", "nr1_body thermal noise = x3.63")
+    text = (CASES / "model_noise.log").read_text().replace("nr1_body thermal noise = 3.31", "nr1_body thermal noise = x3.31")
     with pytest.raises(blocks.BlockError, match="garbled"):
         blocks.comparator_noise(text)
+
+
+@pytest.mark.parametrize("name", ["preamp_noise_mv_estimate", "preamp_output_v"])
+def test_noise_record_without_a_figure_fails(name):
+    text = "".join(line + "\n" for line in (CASES / "model_noise.log").read_text().splitlines()
+                   if not line.startswith(name))
+    with pytest.raises(blocks.BlockError, match=name):
+        blocks.comparator_noise(text)
+
+
+def latch_record(weights, gms, step=100.0, width=8e-12):
+    lines = [f"step_weight = {step}", f"tile_s = {width}"]
+    lines += [f"tile_weight_{tile} = {weight}" for tile, weight in enumerate(weights)]
+    lines += [f"pair_gm_{tile} = {gm}" for tile, gm in enumerate(gms)]
+    return "\n".join(lines) + "\n"
+
+
+def flat_window(on_tiles, gm=2e-3, off_gm=1e-12, step=100.0, width=8e-12):
+    """Weights of a decision that integrates evenly over on_tiles tiles, then ignores its input."""
+    weight = step / (on_tiles * width)
+    weights = [0.0] * 2 + [weight] * on_tiles + [0.0] * (blocks.LATCH_TILES - 2 - on_tiles)
+    gms = [off_gm] * 2 + [gm] * on_tiles + [gm / 10] * (blocks.LATCH_TILES - 2 - on_tiles)
+    return weights, gms
+
+
+def test_strongarm_noise_of_an_even_window():
+    # white noise of 4kT/gm over a window T, read by its mean: sigma^2 = 4kT/(gm T)
+    sigma, window, coverage = blocks.strongarm_noise(latch_record(*flat_window(5)), 26.85)
+    assert sigma == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.0 / (2e-3 * 40e-12)), rel=1e-6)
+    assert window == pytest.approx(40e-12)
+    assert coverage == pytest.approx(1.0)
+
+
+def test_strongarm_noise_falls_with_a_longer_window_and_more_gm():
+    short, _, _ = blocks.strongarm_noise(latch_record(*flat_window(4)), 27)
+    long, _, _ = blocks.strongarm_noise(latch_record(*flat_window(16)), 27)
+    assert long == pytest.approx(short / 2, rel=1e-6)
+    strong, _, _ = blocks.strongarm_noise(latch_record(*flat_window(4, gm=8e-3)), 27)
+    assert strong == pytest.approx(short / 2, rel=1e-6)
+
+
+def test_tiles_where_the_pair_is_off_add_no_noise():
+    weights, gms = flat_window(5)
+    weights[0] = 0.02 * weights[2]
+    quiet, _, _ = blocks.strongarm_noise(latch_record(*flat_window(5)), 27)
+    with_overlap, _, _ = blocks.strongarm_noise(latch_record(weights, gms), 27)
+    assert with_overlap == pytest.approx(quiet, rel=1e-6)
+
+
+def test_strongarm_noise_of_the_recorded_run():
+    sigma, window, coverage = blocks.strongarm_noise((CASES / "model_latch.log").read_text(), -40)
+    assert sigma == pytest.approx(0.3447e-3, rel=0.01)
+    assert 40e-12 < window < 70e-12
+    assert 0.95 < coverage < 0.96
+
+
+def test_tiles_that_miss_the_integration_fail():
+    weights, gms = flat_window(5)
+    weights[3] = 0.0
+    with pytest.raises(blocks.BlockError, match="step weight"):
+        blocks.strongarm_noise(latch_record(weights, gms), 27)
+
+
+@pytest.mark.parametrize("name", ["tile_weight_7", "pair_gm_19", "step_weight", "tile_s"])
+def test_latch_record_without_a_figure_fails(name):
+    text = "".join(line + "\n" for line in latch_record(*flat_window(5)).splitlines() if not line.startswith(name + " "))
+    with pytest.raises(blocks.BlockError, match=name):
+        blocks.strongarm_noise(text, 27)
+
+
+@pytest.mark.parametrize("shares", [(0.24, 0.35e-3, 4.4), (0.08, 0.35e-3, 1.5)])
+def test_shares_add_in_power(shares):
+    preamp, latch, gain = shares
+    strongarm, total = blocks.noise_shares(preamp, latch, gain)
+    assert strongarm == pytest.approx(latch / gain * 1e3)
+    assert total == pytest.approx(math.sqrt(preamp ** 2 + (latch / gain * 1e3) ** 2))
+    assert max(preamp, strongarm) < total < preamp + strongarm
 
 
 # kit and netlist
