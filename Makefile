@@ -38,6 +38,7 @@ $(COSIM): $(RTL)
 
 # Behavioural model with the SAR logic. The benches run the Verilator build, which is about a
 # hundred times faster than Icarus on a 4096-sample sine; the Icarus build serves the unit tests.
+# --x-initial-edge gives the reset state at time zero, as for the cosim library.
 MODEL_SOURCES := model/acabridge_model.sv model/convert_tb.sv rtl/sar_logic.sv
 MODEL_HEADERS := model/converter.svh
 MODEL := build/model/convert build/model/convert.vvp
@@ -46,7 +47,7 @@ model: $(MODEL)
 
 build/model/convert: $(MODEL_SOURCES) $(MODEL_HEADERS)
 	rm -rf build/model/verilator && mkdir -p build/model
-	verilator --binary --timing -Wno-ZERODLY --top-module convert_tb -Imodel -Mdir build/model/verilator \
+	verilator --binary --timing --x-initial-edge -Wno-ZERODLY --top-module convert_tb -Imodel -Mdir build/model/verilator \
 		-o convert $(MODEL_SOURCES) >build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log >&2; exit 1; }
 	mv build/model/verilator/convert $@
 
@@ -117,7 +118,8 @@ LINEARITY_TABLE ?= build/linearity/ss_1p08V_m40C/dnl_inl.csv
 datasheet-plots: venv
 	python3 scripts/datasheet_plots.py $(SPEC) $(LINEARITY_TABLE) doc
 
-# SAR logic through the stock OpenROAD flow into build/flow, with its figures (2 minutes, one core)
+# SAR logic through the stock OpenROAD flow into build/flow, then the logic bench on the routed netlist
+# and the power from its activity, with every figure (about 8 minutes, one core)
 flow:
 	bash flow/run.sh build/flow
 

@@ -1,18 +1,28 @@
-"""Figures of the SAR logic's OpenROAD run, from flow/report.tcl's report and the detailed router's log.
+"""Figures of the SAR logic's OpenROAD run and of its gate-level run.
 
-    python3 -m acabridge.flow_report REPORT ROUTE_LOG
+    python3 -m acabridge.flow_report windows BENCH_LOG VCD FOLDER
+    python3 -m acabridge.flow_report figures REPORT ROUTE_LOG BENCH_LOG POWER_REPORT
+
+The first form cuts the gate-level run's activity into one file for each power window that the bench
+printed. The second reads flow/report.tcl's and flow/power.tcl's reports, the detailed router's log
+and the gate-level bench's log, and prints the figures.
 """
 
 import re
 import sys
 from pathlib import Path
 
+from acabridge import logic_bench
+
 CORNERS = ("slow", "fast")
+WINDOWS = ("continuous", "standby")
 
 # driver gates that release at F0, and the switch gates that must close after them
 RELEASING = tuple(f"{group}[{bit}]" for group in ("p_on_n_p", "n_on_p", "p_on_n_n", "n_on_n") for bit in (7, 6, 5, 4)) + (
     "term_n_on_p", "term_n_on_n")
 CLOSING = ("track", "track_n", "top_reset_n")
+RESULTS = tuple(f"data[{bit}]" for bit in range(8)) + ("valid", "busy")
+ENABLES = ("bias_on", "compare_on")
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 ENDPOINT = re.compile(rf"^(\S+) \((?:output|[\w]+)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)$")
@@ -20,7 +30,7 @@ CLOCK = re.compile(rf"^(\w+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})$")
 
 
 class ReportError(ValueError):
-    """The report lacks a section or holds a line that can't be read."""
+    """A report lacks a section or holds a line that can't be read."""
 
 
 def sections(text):
@@ -69,12 +79,12 @@ def endpoints(lines):
         match = ENDPOINT.match(stripped)
         if not match or setup is None:
             raise ReportError(f"unread line: {stripped}")
-        name, required, arrival, slack, verdict = match.groups()
+        name, required, arrival, slack = match.groups()[:4]
         required, arrival, slack = float(required), float(arrival), float(slack)
         expected = required - arrival if setup else arrival - required
         if abs(expected - slack) > 2e-3:
             raise ReportError(f"slack does not match required and arrival: {stripped}")
-        if (slack < 0) != (verdict == "VIOLATED"):
+        if (slack < 0) != (match.group(5) == "VIOLATED"):
             raise ReportError(f"slack and verdict disagree: {stripped}")
         rows.append((name, required, arrival, slack))
     if not rows:
@@ -101,12 +111,12 @@ def worst_slack(found, check):
     return slacks[corner], corner
 
 
-def output_delays(found, corner):
+def output_delays(found, corner, prefix="outputs"):
     """{(output, edge): latest clock-to-output in ns} at a corner, from the clock pin's rising or falling edge."""
     _, rise, fall = clock_edges(section(found, "clocks"))
     delays = {}
     for edge, time in (("rise", rise), ("fall", fall)):
-        for name, _, arrival, _ in endpoints(section(found, f"outputs {corner} {edge}")):
+        for name, _, arrival, _ in endpoints(section(found, f"{prefix} {corner} {edge}")):
             value = arrival - time
             if not 0 <= value <= fall - rise:
                 raise ReportError(f"{name} arrives {arrival} ns, outside the half period after a {edge} edge")
@@ -114,14 +124,19 @@ def output_delays(found, corner):
     return delays
 
 
-def output_delay(found, corner="slow"):
+def output_delay(found, corner="slow", prefix="outputs", names=None):
     """Worst clock-to-output at a corner, from either edge, and where it is."""
-    (name, edge), value = max(output_delays(found, corner).items(), key=lambda item: item[1])
+    delays = output_delays(found, corner, prefix)
+    if names is not None:
+        delays = {key: value for key, value in delays.items() if key[0] in names}
+        if not delays:
+            raise ReportError(f"no path to any of {', '.join(names)}")
+    (name, edge), value = max(delays.items(), key=lambda item: item[1])
     return value, f"{name} after the {edge} edge"
 
 
 def check_skew(lines):
-    """(skew, driver, switch) of the one data check path in an OpenSTA full-format report.
+    """(skew, driver, switch, slack) of the one data check path in an OpenSTA full-format report.
 
     The path's arrival is the switch gate's early arrival, and its required time is the driver gate's late
     arrival, shared clock path credited, plus the check's hold margin. The skew is the driver's lag.
@@ -155,15 +170,16 @@ def check_skew(lines):
     [arrival] = times["data arrival time"]
     margin = times["data check hold time"][0]
     [required] = times["data required time"]
-    if abs(arrival - required - times["slack"][0]) > 2e-3:
+    [slack] = times["slack"]
+    if abs(arrival - required - slack) > 2e-3:
         raise ReportError("slack does not match required and arrival of the data check")
-    return required - margin - arrival, driver, switch
+    return required - margin - arrival, driver, switch, slack
 
 
 def output_skew(found):
     """Worst lag of a releasing driver gate behind a closing switch gate at one edge, over the corners.
 
-    Returns {corner: (skew in ns, driver, switch)} and the worst corner.
+    Returns {corner: (skew in ns, driver, switch, slack of the check)} and the worst corner.
     """
     skews = {corner: check_skew(section(found, f"skew {corner}")) for corner in CORNERS}
     return skews, max(skews, key=lambda corner: skews[corner][0])
@@ -177,8 +193,24 @@ def area(found):
     return float(match.group(1))
 
 
-def power_uw(found, corner="typical"):
-    for line in section(found, f"power {corner}"):
+def registers(found):
+    """{'flops': n, 'latches': n, 'clock gates': n} of the routed netlist."""
+    counts = {}
+    for line in section(found, "registers"):
+        match = re.fullmatch(r"(flops|latches|clock gates) (\d+)", line.strip())
+        if match:
+            counts[match.group(1)] = int(match.group(2))
+        elif line.strip():
+            raise ReportError(f"unread line: {line.strip()}")
+    missing = [name for name in ("flops", "latches", "clock gates") if name not in counts]
+    if missing:
+        raise ReportError(f"no count of {', '.join(missing)}")
+    return counts
+
+
+def power_uw(found, window):
+    """Total power in uW of report_power over a window."""
+    for line in section(found, f"power {window}"):
         fields = line.split()
         if fields and fields[0] == "Total":
             if len(fields) != 6 or not re.fullmatch(rf"{NUMBER}%?", fields[5]):
@@ -187,7 +219,25 @@ def power_uw(found, corner="typical"):
                 return float(fields[4]) * 1e6
             except ValueError:
                 raise ReportError(f"unread power line: {line.strip()}") from None
-    raise ReportError(f"no total power at {corner}")
+    raise ReportError(f"no total power over the {window} window")
+
+
+def annotated_pins(found, window):
+    """Pins that the activity of a window annotates. An unannotated pin is an error."""
+    counts = {}
+    for line in section(found, f"activity {window}"):
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("vcd", "unannotated"):
+            if fields[0] in counts or not fields[1].isdigit():
+                raise ReportError(f"unread activity line: {line.strip()}")
+            counts[fields[0]] = int(fields[1])
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise ReportError(f"no annotation counts over the {window} window")
+    if counts["unannotated"]:
+        raise ReportError(f"{counts['unannotated']} pins have no activity over the {window} window")
+    if not counts["vcd"]:
+        raise ReportError(f"no pin has activity over the {window} window")
+    return counts["vcd"]
 
 
 def route_violations(log):
@@ -204,42 +254,169 @@ def route_violations(log):
     return int(drc[-1]), int(antenna[-1])
 
 
-def figures(report, log):
+# Activity windows
+
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def timescale(header):
+    """Seconds in one time unit of a VCD header."""
+    match = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", header)
+    if not match:
+        raise ReportError("no timescale in the activity file")
+    return int(match.group(1)) * TIME_UNITS[match.group(2)]
+
+
+def value_change(line):
+    """(identifier, value) of one VCD value change."""
+    if line[0] in "br":
+        fields = line.split()
+        if len(fields) != 2:
+            raise ReportError(f"unread value change: {line}")
+        return fields[1], fields[0]
+    if line[0] in "01xXzZ" and len(line) > 1:
+        return line[1:], line[0]
+    raise ReportError(f"unread value change: {line}")
+
+
+def cut_activity(lines, start_ns, end_ns):
+    """The lines of a VCD for one window, which starts at time 0 with every value as it stood.
+
+    Changes at the window's start are taken as its initial values. The file ends with the window's
+    length, so that a reader takes the whole window as the activity's span.
+    """
+    lines = iter(lines)
+    header = []
+    for line in lines:
+        header.append(line)
+        if "$enddefinitions" in line:
+            break
+    else:
+        raise ReportError("the activity file has no end of definitions")
+    text = "".join(header)
+    unit = timescale(text)
+    declared = set(re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s", text))
+    start = round(start_ns * 1e-9 / unit)
+    end = round(end_ns * 1e-9 / unit)
+
+    values = {}
+    out = list(header)
+    first = now = None
+    opened = False
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("$"):
+            continue
+        if stripped[0] == "#":
+            try:
+                now = int(stripped[1:])
+            except ValueError:
+                raise ReportError(f"unread time: {stripped}") from None
+            first = now if first is None else first
+            if now > end:
+                break
+            if now > start and not opened:
+                out += ["#0\n", "$dumpvars\n"]
+                out += [f"{value} {name}\n" if value[0] in "br" else f"{value}{name}\n"
+                        for name, value in values.items()]
+                out.append("$end\n")
+                opened = True
+            if opened:
+                out.append(f"#{now - start}\n")
+            continue
+        name, value = value_change(stripped)
+        if name not in declared:
+            raise ReportError(f"value change of an undeclared signal: {stripped}")
+        values[name] = value
+        if opened:
+            out.append(f"{stripped}\n")
+    if now is None or first > start or now < end or not opened:
+        raise ReportError(f"the activity does not cover {start_ns} to {end_ns} ns")
+    if len(values) != len(declared):
+        raise ReportError("the activity leaves some signals without a value")
+    out.append(f"#{end - start}\n")
+    return out
+
+
+def write_windows(bench_log, vcd, folder):
+    """One VCD for each power window of the gate-level run, in folder."""
+    windows = logic_bench.windows(Path(bench_log).read_text())
+    missing = [name for name in WINDOWS if name not in windows]
+    if missing:
+        raise ReportError(f"the gate-level run printed no {' or '.join(missing)} window")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in WINDOWS:
+        with open(vcd) as source:
+            (folder / f"{name}.vcd").write_text("".join(cut_activity(source, *windows[name])))
+
+
+# Figures
+
+def figures(report, log, bench_log, power):
     found = sections(report)
     setup, setup_corner = worst_slack(found, "setup")
     hold, hold_corner = worst_slack(found, "hold")
+    register_hold, register_corner = worst_slack(found, "register hold")
     delay, delay_output = output_delay(found)
     fast_delay, _ = output_delay(found, "fast")
+    result_delay, _ = output_delay(found, prefix="other outputs", names=RESULTS)
+    enable_delay, _ = output_delay(found, prefix="other outputs", names=ENABLES)
     skews, skew_corner = output_skew(found)
-    skew, driver, switch = skews[skew_corner]
+    skew, driver, switch, _ = skews[skew_corner]
+    skew_slack = min(check[3] for check in skews.values())
     drc, antenna = route_violations(log)
+    counts = registers(found)
+
+    powers = sections(power)
+    pins = {window: annotated_pins(powers, window) for window in WINDOWS}
+    try:
+        failures = logic_bench.failures(bench_log)
+    except logic_bench.BenchError as error:
+        raise ReportError(f"gate-level run: {error}") from None
     return [
         f"setup_slack_ns = {setup:.4f}",
         f"hold_slack_ns = {hold:.4f}",
+        f"driver_skew_check_slack_ns = {skew_slack:.4f}",
+        f"register_hold_slack_ns = {register_hold:.4f}",
         f"route_violations = {drc + antenna}",
         f"route_drc_violations = {drc}",
         f"route_antenna_violations = {antenna}",
         f"logic_area_um2 = {area(found):.1f}",
-        f"logic_power_uw = {power_uw(found):.2f}",
+        f"logic_flops = {counts['flops']}",
+        f"logic_latches = {counts['latches']}",
+        f"logic_clock_gates = {counts['clock gates']}",
         f"output_delay_ns = {delay:.4f}",
         f"output_delay_fast_ns = {fast_delay:.4f}",
+        f"result_output_delay_ns = {result_delay:.4f}",
+        f"enable_output_delay_ns = {enable_delay:.4f}",
         f"output_skew_ns = {skew:.4f}",
         *(f"output_skew_{corner}_ns = {skews[corner][0]:.4f}" for corner in CORNERS),
-        f"worst setup slack at the {setup_corner} corner, worst hold slack at the {hold_corner} corner",
-        "power at the typical Liberty corner (1.2 V, 25 C), comp moving in half the clock periods",
-        f"latest output at the slow corner: {delay_output}",
+        f"logic_power_continuous_uw = {power_uw(powers, 'continuous'):.2f}",
+        f"logic_power_standby_uw = {power_uw(powers, 'standby'):.2f}",
+        f"gate_level_failures = {failures}",
+        f"worst setup slack at the {setup_corner} corner, worst hold slack at the {hold_corner} corner, "
+        f"worst register-to-register hold slack at the {register_corner} corner",
+        f"latest switch gate at the slow corner: {delay_output}",
         f"worst skew at the {skew_corner} corner: {driver} behind {switch}",
+        "power at the typical Liberty corner (1.2 V, 25 C) from the routed netlist's gate-level activity, "
+        + ", ".join(f"{pins[window]} pins annotated over the {window} window" for window in WINDOWS),
     ]
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m acabridge.flow_report REPORT ROUTE_LOG", file=sys.stderr)
+    usage = ("usage: python3 -m acabridge.flow_report windows BENCH_LOG VCD FOLDER\n"
+             "       python3 -m acabridge.flow_report figures REPORT ROUTE_LOG BENCH_LOG POWER_REPORT")
+    if not argv or argv[0] not in ("windows", "figures") or len(argv) != {"windows": 4, "figures": 5}[argv[0]]:
+        print(usage, file=sys.stderr)
         return 2
     try:
-        report, log = (Path(name).read_text() for name in argv)
-        print("\n".join(figures(report, log)))
-    except (OSError, ReportError) as error:
+        if argv[0] == "windows":
+            write_windows(*argv[1:])
+        else:
+            report, log, bench_log, power = (Path(name).read_text() for name in argv[1:])
+            print("\n".join(figures(report, log, bench_log, power)))
+    except (OSError, ReportError, logic_bench.BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,24 +5,26 @@ module logic_reset;
 
   localparam real PERIOD = 10.0;
   localparam int RESET_PERIODS = 5;
+  localparam int STARTUP_PERIODS = 50;
   localparam int CONVERSIONS = 5;
-  localparam int OUTPUTS = 48;
+  localparam int OUTPUTS = 51;
 
   // comparator decisions after the release, one for each rising edge, used in turn
   localparam logic [15:0] DECISIONS = 16'b1011_0010_0100_1101;
 
   logic clk = 1'b0;
   logic rst_n;
+  logic start;
   logic comp;
 
   logic [7:0] p_on_n_p, n_on_p, p_on_n_n, n_on_n, data;
   logic term_p_on_n_p, term_n_on_p, term_p_on_n_n, term_n_on_n;
-  logic track, track_n, top_reset_n, valid;
+  logic track, track_n, top_reset_n, valid, busy, bias_on, compare_on;
 
   sar_logic dut (.*);
 
   logic [OUTPUTS-1:0] outputs;
-  assign outputs = {p_on_n_p, n_on_p, p_on_n_n, n_on_n,
+  assign outputs = {bias_on, compare_on, busy, p_on_n_p, n_on_p, p_on_n_n, n_on_n,
                     term_p_on_n_p, term_n_on_p, term_p_on_n_n, term_n_on_n,
                     track, track_n, top_reset_n, valid, data};
 
@@ -30,9 +32,11 @@ module logic_reset;
     string groups[4] = '{"p_on_n_p", "n_on_p", "p_on_n_n", "n_on_n"};
     string singles[8] = '{"term_p_on_n_p", "term_n_on_p", "term_p_on_n_n", "term_n_on_n",
                           "track", "track_n", "top_reset_n", "valid"};
+    string modes[3] = '{"bias_on", "compare_on", "busy"};
     int from_top = OUTPUTS - 1 - index;
-    if (from_top < 32) return $sformatf("%s[%0d]", groups[from_top / 8], 7 - from_top % 8);
-    if (from_top < 40) return singles[from_top - 32];
+    if (from_top < 3) return modes[from_top];
+    if (from_top < 35) return $sformatf("%s[%0d]", groups[(from_top - 3) / 8], 7 - (from_top - 3) % 8);
+    if (from_top < 43) return singles[from_top - 35];
     return $sformatf("data[%0d]", index);
   endfunction
 
@@ -75,21 +79,24 @@ module logic_reset;
 
   initial begin
     rst_n = 1'b0;
+    start = 1'b1;
     comp = 1'bx;
 
     @(negedge clk);
     checking = 1'b1;
     repeat (RESET_PERIODS) @(posedge clk);
 
-    // released between a rising and a falling edge, as in the converter's testbench
+    // released between a rising and a falling edge, as in the converter's testbench, then the
+    // start-up count and conversions with start held high
     #2.1;
     rst_n = 1'b1;
-    repeat (10 * CONVERSIONS + 1) @(posedge clk);
+    repeat (STARTUP_PERIODS + 10 * CONVERSIONS + 1) @(posedge clk);
     #1;
 
     $display("samples = %0d", samples);
     $display("conversions = %0d", conversions);
     $display("unknown_outputs = %0d", $countones(ever_unknown));
+    if (ever_unknown != '0) $fatal(1, "%0d outputs were unknown", $countones(ever_unknown));
     if (conversions < CONVERSIONS) $fatal(1, "only %0d conversions after the release", conversions);
     $finish;
   end

@@ -19,6 +19,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
+export PRE_FLOORPLAN_TCL = $(PROJECT_DIR)/flow/pre_floorplan.tcl
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
@@ -27,11 +28,13 @@ export PLACE_DENSITY = 0.60
 export DONT_BUFFER_PORTS = 1
 
 # clock tree
-# The cells' fanout limit of 8 holds on the tree too. Strong buffers keep its latency, which counts in
-# the output budget, low.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16
+# The cells' fanout limit of 8 holds on the tree too. The clock pin drives the clock root's gates
+# directly, and the root's NOR gates drive their clock pins directly, so only the branches behind
+# the two clock gates get a tree. The tree builder would otherwise balance the start flop against
+# the branches with delay buffers, which cost 0.5 ns of the switch gates' output budget: the start
+# flop and the sleep latch talk to the branches across half a period.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -distance_between_buffers 100 \
+	-buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay -clk_nets {clk_control clk_result}
 
 # timing repair
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -4,7 +4,8 @@
 // the 4+4 split CDAC with its bridge, and the comparator. While a TG conducts, its bottom plates
 // follow the input through a time constant that depends on their level. Once the top and mid
 // switches open, the charge on each top and mid node is fixed, and every move of a bottom plate is
-// solved on the two-node network of its side. The comparator decides on each rising clock edge.
+// solved on the two-node network of its side. The comparator decides on each rising clock edge
+// that compare_on lets through, and holds its decision in between.
 module acabridge_model (
     input  real        vinp,
     input  real        vinn,
@@ -12,6 +13,7 @@ module acabridge_model (
     input  real        vinn_slope,
     input  real        input_time,       // ns, the time at which the levels and slopes hold
     input  logic       clk,
+    input  logic       compare_on,
     input  logic [7:0] p_on_n_p,
     input  logic [7:0] n_on_p,
     input  logic [7:0] p_on_n_n,
@@ -351,9 +353,16 @@ module acabridge_model (
     return total;
   endfunction
 
+  // Gates are taken 1 ps after they move, once every gate of one edge has moved. Without the wait,
+  // a TG that the simulator closes before the drivers release would start tracking from a short.
+  localparam real GATE_SETTLE = 0.001;  // ns
+
   always @(p_on_n_p or n_on_p or p_on_n_n or n_on_n or term_p_on_n_p or term_n_on_p
            or term_p_on_n_n or term_n_on_n or track or track_n or top_reset_n)
-    if ($time > 0) apply_gates();
+    if ($time > 0) begin
+      #(GATE_SETTLE);
+      apply_gates();
+    end
 
   // Tracking
   // Each step is exact for an input that is linear over it, with tau taken at the plate's level.
@@ -385,11 +394,14 @@ module acabridge_model (
   end
 
   // Comparator
-  // comp = 1 keeps the trial bit: the P top plate sits below the N top plate.
+  // comp = 1 keeps the trial bit: the P top plate sits below the N top plate. With compare_on low
+  // the clock gate holds the StrongARM in precharge, and the latch keeps the last decision.
   always @(posedge clk) begin
     real difference;
-    difference = (top[N] - top[P]) - offset + noise * gauss(NOISE);
-    #(decision) comp = (difference > 0.0);
+    if (compare_on === 1'b1) begin
+      difference = (top[N] - top[P]) - offset + noise * gauss(NOISE);
+      #(decision) comp = (difference > 0.0);
+    end
   end
 
 endmodule

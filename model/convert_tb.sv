@@ -77,7 +77,8 @@ module convert_tb;
     end
   end
 
-  // Reset, released between a rising and a falling edge so that the next falling edge is F1
+  // Reset, released between a rising and a falling edge, away from the edge that moves the state.
+  // With start held high the first sampling instant is the falling edge after the start-up count.
   initial begin
     rst_n = 1'b0;
     #(3 * PERIOD + 2.0) rst_n = 1'b1;
@@ -87,8 +88,9 @@ module convert_tb;
   always @(posedge top_reset_n) level_mv = (vinp - vinn) * 1e3;
 
   // Codes
-  // A DC or ramp level changes at F0, as tracking starts for the next conversion.
-  always @(posedge valid) begin
+  // A DC or ramp level changes at F0, as tracking starts for the next conversion. Verilator's
+  // --x-initial-edge can show valid rising at time zero, under the reset, which is not a code.
+  always @(posedge valid) if (rst_n === 1'b1) begin
     $fdisplay(out_file, "%.6f %0d", level_mv, data);
     conversion++;
     if (conversion == samples) begin

@@ -1,12 +1,14 @@
-// SAR logic of acabridge. A falling-edge counter steps through the ten
-// bit-clock periods of a conversion (phase p lasts from Fp to Fp+1), and the
-// trial code is decided one bit per period from F3 to the next F0. After reset
-// a start-up count holds the plates with the bias on, then a start registered
-// high converts, back to back while it stays high; with start low the logic
-// stands by in the tracking state of phase 0 with the bias and comparator off.
-// Every switch gate is a flop of its own, so no gate can glitch between two
-// registered states. The exception is track and track_n, each one gate of a
-// falling-edge and a rising-edge flop whose changes lie half a period apart.
+// SAR logic of acabridge. The DAC's driver flops hold the trial code, so the phase of a conversion
+// is read from them: phases 0 and 1 track (top_reset_n tells them apart), and from F2 on the lowest
+// set bit of the code is the bit on trial. A small control register runs the start-up count,
+// standby and the wake-up wait. Every register is clocked only at the edges at which it may
+// change, through gates that add no more than one NOR to the switch gates' clock path.
+//
+// The two gates of one driver always come from two flops. The two outputs of one flop serve a
+// cross-side pair instead (p_on_n_p[i] with n_on_n[i], n_on_p[i] with p_on_n_n[i]), which are
+// complements in every state. Every driver gate leaves a flop directly. track and track_n are each
+// one gate of falling-edge flops and a latch open while the clock is high, whose changes lie half a
+// period apart, and top_reset_n leaves its flop through two inverters.
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,150 +32,346 @@ module sar_logic (
     output logic       compare_on
 );
 
-  localparam logic [3:0] LAST_PHASE = 4'd9;
   localparam logic [3:0] LSB_PRESET = 4'b1000;
 
   // Falling edges of the start-up count, which covers seven time constants of the common-mode taps
-  // at the slowest corner, and of the wait from a registered start to the sampling instant
+  // at the slowest corner. The sampling instant comes at the falling edge after the count.
   localparam logic [5:0] STARTUP_PERIODS = 6'd50;
-  localparam logic [5:0] WAKE_PERIODS = 6'd3;
 
-  // Gates while tracking: MSB drivers released, LSB drivers on the preset
-  localparam logic [7:0] TRACK_P_ON_N_P = {4'b1111, ~LSB_PRESET};
-  localparam logic [7:0] TRACK_N_ON_P   = {4'b0000, ~LSB_PRESET};
+  // The wake-up wait counts on from WAKE_FIRST to the top of the counter, so that the sampling
+  // instant is the fourth falling edge after a start registered in standby.
+  localparam logic [5:0] WAKE_LAST = 6'd63;
+  localparam logic [5:0] WAKE_FIRST = WAKE_LAST - 6'd2;
+
+  // N-side gates while tracking: MSB drivers released, LSB drivers on the preset. The P side
+  // takes the complements from the same flops.
   localparam logic [7:0] TRACK_P_ON_N_N = {4'b1111, LSB_PRESET};
   localparam logic [7:0] TRACK_N_ON_N   = {4'b0000, LSB_PRESET};
 
-  typedef enum logic [1:0] {STARTUP, STANDBY, WAKE, CONVERT} mode_t;
+  // Falling-edge groups: MSB drivers, LSB drivers, and the other switch gates with the registers
+  // behind the clock gates
+  localparam int MSB = 0, LSB = 1, SWITCHES = 2, GROUPS = 3;
 
-  mode_t      mode, mode_next;
-  logic [5:0] wait_count, wait_next;
-  logic [3:0] phase, phase_next;
-  logic [7:0] code, code_next;
-  logic       tracking, tracking_next;
-  logic       sampled;
-  logic       start_q;
-  logic       finished;
+  logic [GROUPS-1:0] clk_fall, active;
+  logic       clk_msb_b, clk_registers, clk_control, clk_result;
+  logic       start_q, lsb_idle, tracking, tracking_gate, holding, deciding;
+  logic       standby;
+  logic [5:0] count;
+  logic [7:0] code, trial, code_next;
+  logic       phase_1, finishing;
+  logic       deciding_next, top_reset_n_next, compare_on_next, standby_next, changes_mode;
+  logic [5:0] count_next;
+  logic [7:0] n_on_n_next, p_on_n_n_next;
+  logic       term_n_on_next;
 
-  // Next mode and phase
-  // Phase 0 holds the tracking state while the logic starts up, stands by or wakes. The sampling
-  // instant F1 comes at the falling edge after the last count.
-  always_comb begin
-    mode_next = mode;
-    wait_next = wait_count;
-    phase_next = phase;
-    finished = 1'b0;
+  // Phase from the gate flops
+  // The logic reads the code through inverters of its own, and the termination and reset-switch
+  // state from the inverted outputs of their flops, so that no switch gate carries more than its
+  // port. Inverters rather than buffers, because the flow removes the netlist's buffers.
+`ifdef SYNTHESIS
+  logic [7:0] code_n;
 
-    case (mode)
-      STARTUP, WAKE:
-        if (wait_count != 6'd0) begin
-          wait_next = wait_count - 6'd1;
-        end else if (mode == WAKE || start_q) begin
-          mode_next = CONVERT;
-          phase_next = 4'd1;
-        end else begin
-          mode_next = STANDBY;
-        end
-      STANDBY:
-        if (start_q) begin
-          mode_next = WAKE;
-          wait_next = WAKE_PERIODS - 6'd1;
-        end
-      CONVERT:
-        if (phase >= LAST_PHASE) begin
-          finished = 1'b1;
-          phase_next = 4'd0;
-          if (!start_q) mode_next = STANDBY;
-        end else begin
-          phase_next = phase + 4'd1;
-        end
-    endcase
+  for (genvar i = 0; i < 8; i++) begin : taps
+    sg13g2_inv_1 code_tap (.A(n_on_n[i]), .Y(code_n[i]));
   end
 
-  // Next code
+  assign code = ~code_n;
+`else
+  assign code = n_on_n;
+`endif
+
+  assign deciding  = !tracking;
+  assign phase_1   = tracking && !holding;
+  assign finishing = deciding && code[0];
+
+  // Mode: start-up count, standby, wake-up wait or conversion
   always_comb begin
-    code_next = code;
-    if (phase == 4'd1) code_next = 8'b1000_0000;
+    compare_on_next = compare_on;
+    standby_next = standby;
+    count_next = count;
 
-    // keep or clear bit i, try bit i - 1
-    for (int i = 0; i < 8; i++) begin
-      if (phase == 4'(9 - i)) code_next[i] = comp;
-      if (phase == 4'(8 - i) && i < 7) code_next[i] = 1'b1;
-    end
-
-    tracking_next = (phase_next == 4'd0) || (phase_next == 4'd1);
-  end
-
-  // Falling-edge state and gates
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      mode          <= STARTUP;
-      wait_count    <= STARTUP_PERIODS;
-      phase         <= 4'd0;
-      code          <= 8'd0;
-      tracking      <= 1'b1;
-      p_on_n_p      <= TRACK_P_ON_N_P;
-      n_on_p        <= TRACK_N_ON_P;
-      p_on_n_n      <= TRACK_P_ON_N_N;
-      n_on_n        <= TRACK_N_ON_N;
-      term_n_on_p   <= 1'b0;
-      term_n_on_n   <= 1'b0;
-      top_reset_n   <= 1'b0;
-      data          <= 8'd0;
-      valid         <= 1'b0;
-      compare_on    <= 1'b0;
-    end else begin
-      mode       <= mode_next;
-      wait_count <= wait_next;
-      phase      <= phase_next;
-      code       <= code_next;
-      tracking   <= tracking_next;
-
-      if (tracking_next) begin
-        p_on_n_p <= TRACK_P_ON_N_P;
-        n_on_p   <= TRACK_N_ON_P;
-        p_on_n_n <= TRACK_P_ON_N_N;
-        n_on_n   <= TRACK_N_ON_N;
-      end else begin
-        p_on_n_p <= ~code_next;
-        n_on_p   <= ~code_next;
-        p_on_n_n <= code_next;
-        n_on_n   <= code_next;
+    if (compare_on) begin
+      if (finishing && !start_q) begin
+        compare_on_next = 1'b0;
+        standby_next = 1'b1;
       end
-      term_n_on_p <= !tracking_next;
-      term_n_on_n <= !tracking_next;
-
-      top_reset_n <= (phase_next != 4'd0);
-      compare_on  <= (mode_next == CONVERT);
-
-      valid <= finished;
-      if (finished) data <= code_next;
-    end
-  end
-
-  // Rising-edge start and the end of tracking
-  // R2 ends tracking half a period before F2.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sampled <= 1'b0;
-      start_q <= 1'b0;
+    end else if (standby) begin
+      if (start_q) begin
+        standby_next = 1'b0;
+        count_next = WAKE_FIRST;
+      end
+    end else if (count == WAKE_LAST) begin
+      compare_on_next = 1'b1;
+    end else if (count == STARTUP_PERIODS) begin
+      compare_on_next = start_q;
+      standby_next = !start_q;
     end else begin
-      sampled <= (phase == 4'd1);
-      start_q <= start;
+      count_next = count + 6'd1;
     end
   end
 
-  assign track   = tracking & ~sampled;
-  assign track_n = ~tracking | sampled;
+  assign changes_mode = {compare_on_next, standby_next, count_next} != {compare_on, standby, count};
 
-  // Only one input of each OR changes at an edge (start_q at a rising one, mode at a falling one,
-  // which leaves standby only with start_q high), so neither output can glitch.
-  assign busy    = start_q | (mode != STANDBY);
-  assign bias_on = start_q | (mode != STANDBY);
+  // Trial code: the bit on trial takes the decision and the next bit down goes on trial
+  assign trial = code & (~code + 8'd1);
+  assign code_next = phase_1 ? 8'b1000_0000 : (code & ~trial) | (trial & {8{comp}}) | (trial >> 1);
 
-  // The termination PMOS is never on, because the unit is released while
-  // tracking and sits on vrefn from F2.
+  assign deciding_next = deciding ? !code[0] : phase_1;
+  assign top_reset_n_next = holding ? (tracking && compare_on_next) : !finishing;
+
+  assign n_on_n_next    = deciding_next ? code_next : TRACK_N_ON_N;
+  assign p_on_n_n_next  = deciding_next ? code_next : TRACK_P_ON_N_N;
+  assign term_n_on_next = deciding_next;
+
+  // Clocks
+  // A group is clocked at a falling edge only if it may change there: the MSB drivers from F2 to F6
+  // and at F0, the LSB drivers at F2 and from F6 to F0, the other switch gates and the clock-gated
+  // registers when any of them changes. Standby stops everything but the start flop and the clock
+  // root, from the F1 after a conversion that ends in standby, so that valid falls at that edge.
+  assign active[MSB] = phase_1 || finishing || (deciding && |trial[7:4]);
+  assign active[LSB] = phase_1 || (deciding && |trial[4:0]);
+
+  assign active[SWITCHES] = (deciding_next != deciding) || (top_reset_n_next == holding) || finishing
+                            || valid || changes_mode;
+
+  sar_clock_root root (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .asleep  (standby && !start_q && !valid),
+      .active  (active),
+      .clk_fall(clk_fall),
+      .clk_msb_b(clk_msb_b),
+      .clk_registers(clk_registers),
+      .lsb_idle(lsb_idle)
+  );
+
+  sar_clock_gate control_gate (
+      .clk   (clk_registers),
+      .enable(changes_mode),
+      .gated (clk_control)
+  );
+
+  sar_clock_gate result_gate (
+      .clk   (clk_registers),
+      .enable(finishing),
+      .gated (clk_result)
+  );
+
+  // Switch gates
+  // The two outputs of each driver flop serve a cross-side pair. The kit's flops reset to 0 only, so
+  // a gate that resets to 1 comes from the inverted output of a flop that holds its complement. The
+  // flops are placed here rather than in a submodule, so that synthesis puts no buffer between a
+  // flop and its port.
+`ifdef SYNTHESIS
+  // The MSB group takes two NORs of the same latch, one for each side's flops, so that its releasing
+  // flops see a clock as early as the switch gates' flops.
+  for (genvar i = 0; i < 8; i++) begin : drivers
+    logic clk_n_gate, clk_p_gate;
+
+    assign clk_n_gate = i >= 4 ? clk_fall[MSB] : clk_fall[LSB];
+    assign clk_p_gate = i >= 4 ? clk_msb_b : clk_fall[LSB];
+
+    if (TRACK_N_ON_N[i]) begin : p_gate_n_gate
+      sg13g2_dfrbp_1 flop (.CLK(clk_n_gate), .RESET_B(rst_n), .D(!n_on_n_next[i]), .Q(p_on_n_p[i]),
+                           .Q_N(n_on_n[i]));
+    end else begin : p_gate_n_gate
+      sg13g2_dfrbp_1 flop (.CLK(clk_n_gate), .RESET_B(rst_n), .D(n_on_n_next[i]), .Q(n_on_n[i]),
+                           .Q_N(p_on_n_p[i]));
+    end
+
+    if (TRACK_P_ON_N_N[i]) begin : n_gate_p_gate
+      sg13g2_dfrbp_1 flop (.CLK(clk_p_gate), .RESET_B(rst_n), .D(!p_on_n_n_next[i]), .Q(n_on_p[i]),
+                           .Q_N(p_on_n_n[i]));
+    end else begin : n_gate_p_gate
+      sg13g2_dfrbp_1 flop (.CLK(clk_p_gate), .RESET_B(rst_n), .D(p_on_n_n_next[i]), .Q(p_on_n_n[i]),
+                           .Q_N(n_on_p[i]));
+    end
+  end
+
+  // Each termination gate has a flop of its own, because one net can't drive two ports without a
+  // buffer on one of them.
+  sg13g2_dfrbp_1 p_termination (.CLK(clk_fall[SWITCHES]), .RESET_B(rst_n), .D(term_n_on_next),
+                                .Q(term_n_on_p), .Q_N(tracking_gate));
+  sg13g2_dfrbp_1 n_termination (.CLK(clk_fall[SWITCHES]), .RESET_B(rst_n), .D(term_n_on_next),
+                                .Q(term_n_on_n), .Q_N(tracking));
+
+  // top_reset_n leaves through two inverters, which put its edge at F0 behind the drivers' release
+  // at every corner.
+  logic reset_switches_q, reset_switches_n;
+
+  sg13g2_dfrbp_1 reset_switches (.CLK(clk_fall[SWITCHES]), .RESET_B(rst_n), .D(top_reset_n_next),
+                                 .Q(reset_switches_q), .Q_N(holding));
+  sg13g2_inv_1 reset_switches_delay (.A(reset_switches_q), .Y(reset_switches_n));
+  sg13g2_inv_1 reset_switches_gate (.A(reset_switches_n), .Y(top_reset_n));
+`else
+  logic [7:4] msb_n_on_n, msb_p_on_n_n;
+  logic [3:0] lsb_n_on_n, lsb_p_on_n_n;
+
+  always_ff @(posedge clk_fall[MSB] or negedge rst_n) begin
+    if (!rst_n) msb_n_on_n <= TRACK_N_ON_N[7:4];
+    else msb_n_on_n <= n_on_n_next[7:4];
+  end
+
+  always_ff @(posedge clk_msb_b or negedge rst_n) begin
+    if (!rst_n) msb_p_on_n_n <= TRACK_P_ON_N_N[7:4];
+    else msb_p_on_n_n <= p_on_n_n_next[7:4];
+  end
+
+  always_ff @(posedge clk_fall[LSB] or negedge rst_n) begin
+    if (!rst_n) begin
+      lsb_n_on_n   <= TRACK_N_ON_N[3:0];
+      lsb_p_on_n_n <= TRACK_P_ON_N_N[3:0];
+    end else begin
+      lsb_n_on_n   <= n_on_n_next[3:0];
+      lsb_p_on_n_n <= p_on_n_n_next[3:0];
+    end
+  end
+
+  assign n_on_n   = {msb_n_on_n, lsb_n_on_n};
+  assign p_on_n_n = {msb_p_on_n_n, lsb_p_on_n_n};
+
+  always_ff @(posedge clk_fall[SWITCHES] or negedge rst_n) begin
+    if (!rst_n) begin
+      term_n_on_p <= 1'b0;
+      term_n_on_n <= 1'b0;
+      top_reset_n <= 1'b0;
+    end else begin
+      term_n_on_p <= term_n_on_next;
+      term_n_on_n <= term_n_on_next;
+      top_reset_n <= top_reset_n_next;
+    end
+  end
+
+  assign p_on_n_p = ~n_on_n;
+  assign n_on_p   = ~p_on_n_n;
+  assign tracking      = !term_n_on_n;
+  assign tracking_gate = !term_n_on_p;
+  assign holding       = !top_reset_n;
+`endif
+
+  always_ff @(posedge clk_registers or negedge rst_n) begin
+    if (!rst_n) valid <= 1'b0;
+    else valid <= finishing;
+  end
+
+  // Mode register, clocked when it changes
+  always_ff @(posedge clk_control or negedge rst_n) begin
+    if (!rst_n) begin
+      compare_on <= 1'b0;
+      standby    <= 1'b0;
+      count      <= 6'd0;
+    end else begin
+      compare_on <= compare_on_next;
+      standby    <= standby_next;
+      count      <= count_next;
+    end
+  end
+
+  // Result, clocked at F0 only
+  always_ff @(posedge clk_result or negedge rst_n) begin
+    if (!rst_n) data <= 8'd0;
+    else data <= {code[7:1], comp};
+  end
+
+  // start, registered at every rising edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) start_q <= 1'b0;
+    else start_q <= start;
+  end
+
+  // The TGs open at R2, half a period before F2, when the LSB drivers' group latch takes phase 1's
+  // activity. The latch holds them open through F2, and the termination flop from then on. In phase 0
+  // the reset-switch state holds them closed whatever the latch holds. Their gates take the tracking
+  // state from a flop output of their own.
+`ifdef SYNTHESIS
+  logic held_or_idle;
+
+  sg13g2_or2_2 track_hold (.A(holding), .B(lsb_idle), .X(held_or_idle));
+  sg13g2_and2_2 track_gate (.A(tracking_gate), .B(held_or_idle), .X(track));
+  sg13g2_nand2_2 track_n_gate (.A(tracking_gate), .B(held_or_idle), .Y(track_n));
+`else
+  assign track   = tracking_gate && (holding || lsb_idle);
+  assign track_n = !tracking_gate || (!holding && !lsb_idle);
+`endif
+
+  // The termination PMOS is never on, because the unit is released while tracking and sits on
+  // vrefn from F2.
   assign term_p_on_n_p = 1'b1;
   assign term_p_on_n_n = 1'b1;
+
+  // Only one input of each OR moves at an edge (start_q at a rising one, standby at a falling one,
+  // which leaves standby only with start_q high), so neither output can glitch.
+  assign busy    = start_q || !standby;
+  assign bias_on = start_q || !standby;
+
+endmodule
+
+// Clock root. While awake, the group latches are open while clk is high, and each falling-edge group
+// is a NOR of clk and its latch, which passes an edge only when the group is active. A latch moves
+// only while clk is high, so no NOR can cut a pulse. Asleep, the sleep latch holds clk_rise high,
+// which stops every latch behind it, and the groups' latches, open, hold each NOR's output low. Each
+// NOR drives its group's clock pins directly, so the branches need no tree. The switch group has a
+// second NOR for valid and the clock gates, which keeps the load off the switch gates' clock.
+module sar_clock_root (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       asleep,
+    input  logic [2:0] active,
+    output logic [2:0] clk_fall,
+    output logic       clk_msb_b,
+    output logic       clk_registers,
+    output logic       lsb_idle
+);
+
+  logic       sleep, clk_rise;
+  logic [2:0] idle;
+
+`ifdef SYNTHESIS
+  sg13g2_dlhrq_1 sleep_latch (.GATE(clk), .RESET_B(rst_n), .D(asleep), .Q(sleep));
+  sg13g2_or2_1 rise (.A(clk), .B(sleep), .X(clk_rise));
+  for (genvar i = 0; i < 3; i++) begin : groups
+    sg13g2_dlhrq_1 latch (.GATE(clk_rise), .RESET_B(rst_n), .D(!active[i]), .Q(idle[i]));
+    sg13g2_nor2_2 gate (.A(clk), .B(idle[i]), .Y(clk_fall[i]));
+  end
+  sg13g2_nor2_2 msb_b (.A(clk), .B(idle[0]), .Y(clk_msb_b));
+  sg13g2_nor2_2 registers (.A(clk), .B(idle[2]), .Y(clk_registers));
+`else
+  always_latch begin
+    if (!rst_n) sleep = 1'b0;
+    else if (clk) sleep = asleep;
+  end
+
+  assign clk_rise = clk || sleep;
+
+  always_latch begin
+    if (!rst_n) idle = 3'b000;
+    else if (clk_rise) idle = ~active;
+  end
+
+  assign clk_fall = ~({3{clk}} | idle);
+  assign clk_msb_b = clk_fall[0];
+  assign clk_registers = clk_fall[2];
+`endif
+
+  assign lsb_idle = idle[1];
+
+endmodule
+
+// Latch-based clock gate: enable is taken while clk is low and passes whole pulses only
+module sar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_q;
+
+  always_latch if (!clk) enable_q = enable;
+
+  assign gated = clk && enable_q;
+`endif
 
 endmodule

@@ -58,3 +58,42 @@ def test_simulation_without_result_fails(tmp_path, monkeypatch):
 def test_no_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic_bench.main([]) == 2
+
+
+# power windows of the gate-level run
+
+WINDOWS = """power window continuous 72463.000 92463.000
+power window standby 92580.000 93580.000
+failures = 0
+"""
+
+
+def test_windows_in_ns():
+    assert logic_bench.windows(WINDOWS) == {"continuous": (72463.0, 92463.0), "standby": (92580.0, 93580.0)}
+    assert logic_bench.windows("failures = 0\n") == {}
+
+
+@pytest.mark.parametrize("log", [
+    WINDOWS + "power window standby 1.0 2.0\n",
+    WINDOWS.replace("92463.000", "92x63.000"),
+    WINDOWS.replace("92463.000", "72463.000"),
+    WINDOWS.replace("power window standby 92580.000 93580.000", "power window standby 93580.000"),
+])
+def test_garbled_window_fails(log):
+    with pytest.raises(BenchError):
+        logic_bench.windows(log)
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert logic_bench.main(["--netlist", str(tmp_path / "none.v"), str(tmp_path / "run")]) == 1
+
+
+def test_cell_models_need_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    netlist = tmp_path / "netlist.v"
+    netlist.write_text("module sar_logic; endmodule\n")
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        logic_bench.run(tmp_path / "run", netlist=netlist)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="no cell models"):
+        logic_bench.run(tmp_path / "run", netlist=netlist)

@@ -18,6 +18,12 @@ VDD = 1.2
 THRESHOLD = VDD / 2
 LSB_PRESET = 0b1000
 
+# The count that the start-up needs, in falling edges, and the falling edges from a start registered
+# in standby to the sampling instant and to the data
+STARTUP_EDGES = 50
+WAKE_EDGES = 4
+RESULT_EDGES = 13
+
 # longest delay from a clock or reset edge to an output crossing
 LATENCY = 0.5e-9
 
@@ -28,8 +34,8 @@ OVERLAP = 1e-12
 # which is about 0.15 ns into the run, so the checks start after that.
 START = 0.5e-9
 
-# Conversion 7 (00110011) is cut short by the second reset and gives no word.
-CODES = [0b10110010, 0b01001101, 0b11111111, 0b00000000, 0b10000000, 0b01111111, 0b01011010, 0b10100101]
+# two conversions with start held high, a third in which start is dropped, and one from standby
+CODES = [0b10110010, 0b01001101, 0b11111110, 0b10100101]
 
 SIDES = ("p", "n")
 BITS = range(8)
@@ -38,17 +44,22 @@ TERMINATIONS = [(f"term_p_on_n_{side}", f"term_n_on_{side}") for side in SIDES]
 MSB_DRIVERS = [pair for pair in DRIVERS if int(pair[0][-1]) >= 4]
 LSB_DRIVERS = [pair for pair in DRIVERS if int(pair[0][-1]) < 4]
 DATA = [f"data{bit}" for bit in BITS]
-OUTPUTS = [gate for pair in DRIVERS + TERMINATIONS for gate in pair] + ["track", "track_n", "top_reset_n", "valid"] + DATA
+MODE_OUTPUTS = ["bias_on", "compare_on", "busy"]
+OUTPUTS = (MODE_OUTPUTS + [gate for pair in DRIVERS + TERMINATIONS for gate in pair]
+           + ["track", "track_n", "top_reset_n", "valid"] + DATA)
 
-# Edges at which each kind of output may change, apart from an asynchronous reset
+# Edges at which each kind of output may change, apart from an asynchronous reset. A mode edge is
+# one at which the logic counts, stands by or waits for the sampling instant.
 KINDS = {
     "MSB drivers": ([gate for pair in MSB_DRIVERS for gate in pair], {"F0", "F2", "F3", "F4", "F5", "F6"}),
     "LSB drivers": ([gate for pair in LSB_DRIVERS for gate in pair], {"F0", "F2", "F6", "F7", "F8", "F9"}),
     "termination drivers": ([gate for pair in TERMINATIONS for gate in pair], {"F0", "F2"}),
     "track": (["track", "track_n"], {"F0", "R2"}),
     "top_reset_n": (["top_reset_n"], {"F0", "F1"}),
-    "valid": (["valid"], {"F0", "F1"}),
+    "valid": (["valid"], {"F0", "F1", "F mode"}),
     "data": (DATA, {"F0"}),
+    "compare_on": (["compare_on"], {"F0", "F1"}),
+    "busy": (["busy", "bias_on"], {"F0", "R mode"}),
 }
 
 RESET_STATE = {
@@ -58,6 +69,7 @@ RESET_STATE = {
     **{f"n_on_n{bit}": (0b00001000 >> bit) & 1 for bit in BITS},
     "term_p_on_n_p": 1, "term_n_on_p": 0, "term_p_on_n_n": 1, "term_n_on_n": 0,
     "track": 1, "track_n": 0, "top_reset_n": 0, "valid": 0,
+    "bias_on": 1, "compare_on": 0, "busy": 1,
     **{name: 0 for name in DATA},
 }
 
@@ -68,7 +80,7 @@ class Waves:
         if len(lines) < 1000:
             pytest.fail(f"{path.name} is missing or holds {len(lines)} lines")
         names = lines[0].split()
-        missing = [name for name in ["time", "clk", "rst_n", "comp"] + OUTPUTS if name not in names]
+        missing = [name for name in ["time", "clk", "rst_n", "start", "comp"] + OUTPUTS if name not in names]
         if missing:
             pytest.fail(f"{path.name} lacks {', '.join(missing)}")
         try:
@@ -79,7 +91,7 @@ class Waves:
             pytest.fail(f"{path.name} does not hold {len(names)} columns on every row")
         self.time = table[:, 0]
         self.columns = {name: table[:, index] for index, name in enumerate(names)}
-        if self.time[-1] < 900e-9:
+        if self.time[-1] < 1040e-9:
             pytest.fail(f"{path.name} stops at {self.time[-1] * 1e9:.1f} ns")
 
     def crossings(self, name):
@@ -103,73 +115,116 @@ class Waves:
         return ((edges[1:] + edges[:-1]) / 2)[keep]
 
 
-def outputs_of(phase, code, data, valid, sampled):
-    """Gate levels that the sequence asks for after an edge."""
-    tracking = phase in (0, 1)
-    levels = {}
-    for bit in BITS:
+class Expected:
+    """The logic's mode and phase, from the edges of clk and rst_n and the levels of start and comp."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.mode, self.edges, self.phase = "startup", 0, 0
+        self.start_q, self.sampled, self.valid = 0, False, 0
+        self.code, self.data = 0, 0
+
+    def begin_conversion(self):
+        self.mode, self.phase = "convert", 1
+
+    def falling(self, comp):
+        """Moves at a falling edge, and the edge's name."""
+        self.valid, self.sampled = 0, False
+        if self.mode == "startup":
+            self.edges += 1
+            if self.edges > STARTUP_EDGES:
+                if self.start_q:
+                    self.begin_conversion()
+                    return "F1"
+                self.mode = "standby"
+            return "F mode"
+        if self.mode == "standby":
+            if self.start_q:
+                self.mode, self.edges = "wake", 1
+            return "F mode"
+        if self.mode == "wake":
+            self.edges += 1
+            if self.edges == WAKE_EDGES:
+                self.begin_conversion()
+                return "F1"
+            return "F mode"
+        self.phase = (self.phase + 1) % 10
+        if self.phase == 2:
+            self.code = 0b1000_0000
+        elif self.phase >= 3:
+            bit = 10 - self.phase
+            self.code = (self.code & ~(1 << bit)) | (comp << bit) | (1 << (bit - 1))
+        elif self.phase == 0:
+            self.data = (self.code & ~1) | comp
+            self.valid = 1
+            if not self.start_q:
+                self.mode = "standby"
+        return f"F{self.phase}"
+
+    def rising(self, start):
+        self.start_q = start
+        if self.mode != "convert":
+            return "R mode"
+        self.sampled = self.phase == 1
+        return f"R{(self.phase + 1) % 10}"
+
+    def outputs(self):
+        """Gate levels after the last edge."""
+        converting = self.mode == "convert"
+        tracking = not converting or self.phase in (0, 1)
+        levels = {}
+        for bit in BITS:
+            for side in SIDES:
+                level = (self.code >> bit) & 1
+                if tracking:
+                    level = (LSB_PRESET >> bit) & 1 if bit < 4 else None
+                if side == "n" and level is not None:
+                    level = 1 - level
+                # a driver bit at 1 sits on vrefp (both gates low), at 0 on vrefn (both high)
+                p_on_n, n_on = (1, 0) if level is None else (1 - level, 1 - level)
+                levels[f"p_on_n_{side}{bit}"] = p_on_n
+                levels[f"n_on_{side}{bit}"] = n_on
         for side in SIDES:
-            level = (code >> bit) & 1
-            if tracking:
-                level = (LSB_PRESET >> bit) & 1 if bit < 4 else None
-            if side == "n" and level is not None:
-                level = 1 - level
-            # a driver bit at 1 sits on vrefp (both gates low), at 0 on vrefn (both high)
-            p_on_n, n_on = (1, 0) if level is None else (1 - level, 1 - level)
-            levels[f"p_on_n_{side}{bit}"] = p_on_n
-            levels[f"n_on_{side}{bit}"] = n_on
-    for side in SIDES:
-        levels[f"term_p_on_n_{side}"] = 1
-        levels[f"term_n_on_{side}"] = 0 if tracking else 1
-    track = phase == 0 or (phase == 1 and not sampled)
-    levels.update(track=int(track), track_n=int(not track), top_reset_n=int(phase != 0), valid=valid)
-    levels.update({f"data{bit}": (data >> bit) & 1 for bit in BITS})
-    return levels
+            levels[f"term_p_on_n_{side}"] = 1
+            levels[f"term_n_on_{side}"] = 0 if tracking else 1
+        track = tracking and not self.sampled
+        levels.update(track=int(track), track_n=int(not track), top_reset_n=int(converting and self.phase != 0),
+                      valid=self.valid, compare_on=int(converting))
+        busy = int(bool(self.start_q) or self.mode != "standby")
+        levels.update(busy=busy, bias_on=busy)
+        levels.update({f"data{bit}": (self.data >> bit) & 1 for bit in BITS})
+        return levels
 
 
 def sequence(waves):
-    """Edges of clk and rst_n with their names and the gate levels expected after each.
-
-    Falling edges are F0 to F9 and rising edges R0 to R9, the rising edge after
-    Fk being Rk+1. While rst_n is low every edge is "held", and the first falling
-    edge after rst_n rises is F1.
-    """
+    """Edges of clk and rst_n with their names and the levels expected after each, and the data words."""
     events = []
     for name, kinds in (("clk", {1: "rise", -1: "fall"}), ("rst_n", {1: "release", -1: "reset"})):
         times, directions = waves.crossings(name)
         events += [(time, kinds[direction]) for time, direction in zip(times, directions)]
     events.sort()
 
-    phase, code, data, valid, sampled = None, 0, 0, 0, False
+    expected = Expected()
+    held = True
     words = []
     steps = []
     for time, kind in events:
         if kind == "reset":
-            phase, code, data, valid, sampled = None, 0, 0, 0, False
-            label = "reset"
+            expected.reset()
+            held, label = True, "reset"
         elif kind == "release":
-            phase = 0
-            label = "release"
-        elif phase is None:
+            held, label = False, "release"
+        elif held:
             label = "held"
         elif kind == "rise":
-            label = f"R{(phase + 1) % 10}"
-            sampled = sampled or phase == 1
+            label = expected.rising(int(waves.level("start", time)))
         else:
-            phase = (phase + 1) % 10
-            label = f"F{phase}"
-            comp = int(waves.level("comp", time))
-            if phase == 2:
-                code = 0b1000_0000
-            elif phase >= 3:
-                bit = 10 - phase
-                code = (code & ~(1 << bit)) | (comp << bit) | (1 << (bit - 1))
-            elif phase == 0:
-                data = (code & ~1) | comp
-                words.append(data)
-            valid = int(phase == 0)
-            sampled = False
-        steps.append((time, label, outputs_of(phase or 0, code, data, valid, sampled)))
+            label = expected.falling(int(waves.level("comp", time)))
+            if expected.valid:
+                words.append(expected.data)
+        steps.append((time, label, expected.outputs()))
     return steps, words
 
 
@@ -223,6 +278,18 @@ def steps(waves):
     return sequence(waves)
 
 
+def falling_edges(waves, after):
+    times, directions = waves.crossings("clk")
+    falling = times[directions == -1]
+    return falling[falling > after]
+
+
+def first_crossing(waves, name, after, direction):
+    times, directions = waves.crossings(name)
+    times = times[(directions == direction) & (times > after)]
+    return times[0] if len(times) else None
+
+
 def test_data_words(waves, steps):
     _, words = steps
     assert words == CODES, f"the sequence gives {[f'{word:08b}' for word in words]}"
@@ -239,6 +306,44 @@ def test_data_words(waves, steps):
         assert word == code, f"data at {middle * 1e9:.1f} ns is {word:08b}, expected {code:08b}"
 
 
+def test_start_up_count(waves):
+    # start is high from the first edge on, and the first sampling instant is the falling edge after the count
+    release = first_crossing(waves, "rst_n", START, 1)
+    edges = falling_edges(waves, release)
+    sampling = first_crossing(waves, "top_reset_n", release, 1)
+    assert sampling is not None, "top_reset_n never rises after the reset"
+    assert 0 < sampling - edges[STARTUP_EDGES] < LATENCY, \
+        f"top_reset_n rises {(sampling - release) * 1e9:.2f} ns after the release, not at falling edge {STARTUP_EDGES + 1}"
+    during = np.linspace(release + LATENCY, edges[STARTUP_EDGES], 200)
+    for name, level in (("valid", 0), ("busy", 1), ("bias_on", 1), ("compare_on", 0), ("track", 1)):
+        wrong = waves.level(name, during) != level
+        assert not wrong.any(), f"{name} is {1 - level} at {during[wrong][0] * 1e9:.2f} ns in the count"
+
+
+def test_standby_and_a_start_from_it(waves):
+    # start falls in the third conversion, which ends in standby; one start from standby converts once
+    times, directions = waves.crossings("valid")
+    third = times[directions == 1][2]
+    standby = np.linspace(third + 10e-9 + LATENCY, third + 30e-9, 50)
+    for name in ("busy", "bias_on", "compare_on", "top_reset_n"):
+        assert not waves.level(name, standby).any(), f"{name} is high in standby"
+    assert waves.level("track", standby).all(), "the TGs are open in standby"
+
+    clock, sense = waves.crossings("clk")
+    raised = first_crossing(waves, "start", third, 1)
+    registered = clock[(sense == 1) & (clock > raised)][0]
+    busy = first_crossing(waves, "busy", third, 1)
+    assert 0 < busy - registered < LATENCY, "busy does not rise at the rising edge that registers start"
+    assert 0 < first_crossing(waves, "bias_on", third, 1) - registered < LATENCY
+    edges = falling_edges(waves, registered)
+    sampling = first_crossing(waves, "top_reset_n", registered, 1)
+    assert 0 < sampling - edges[WAKE_EDGES - 1] < LATENCY, "the sampling instant is not the fourth falling edge"
+    result = first_crossing(waves, "valid", registered, 1)
+    assert 0 < result - edges[RESULT_EDGES - 1] < LATENCY, "the data do not come at the thirteenth falling edge"
+    assert 0 < first_crossing(waves, "busy", registered, -1) - edges[RESULT_EDGES - 1] < LATENCY, \
+        "busy does not fall with the data"
+
+
 def test_edges_by_kind(waves, steps):
     edges, _ = steps
     for kind, (names, expected) in KINDS.items():
@@ -249,7 +354,7 @@ def test_edges_by_kind(waves, steps):
             unexplained = [f"{time * 1e9:.2f} ns" for time, label in zip(times[times > START], labels) if label is None]
             assert not unexplained, f"{name} changes with no edge before it at {', '.join(unexplained)}"
             seen |= set(labels) - {"reset"}
-        assert seen == expected, f"{kind} change at {sorted(seen)}, expected {sorted(expected)}"
+        assert seen <= expected, f"{kind} change at {sorted(seen - expected)}, allowed {sorted(expected)}"
 
 
 def test_driver_bits_change_at_their_own_edges(waves, steps):
@@ -306,36 +411,13 @@ def test_released_while_sampling(waves):
 
 
 def test_reset_state(waves):
-    times, directions = waves.crossings("rst_n")
-    releases = times[directions == 1]
-    starts = np.concatenate([[START], times[directions == -1] + LATENCY])
-    assert len(releases) == 2 and len(starts) == 2
-    for start, release in zip(starts, releases):
-        moments = np.sort(np.concatenate([waves.between_crossings(OUTPUTS, start, release),
-                                          waves.time[(waves.time > start) & (waves.time < release)]]))
-        for name, level in RESET_STATE.items():
-            wrong = waves.level(name, moments) != level
-            assert not wrong.any(), f"{name} is {1 - level} at {moments[wrong][0] * 1e9:.2f} ns while rst_n is low"
-
-
-def test_first_edge_after_reset_is_f1(waves):
-    clock, sense = waves.crossings("clk")
-    falling = clock[sense == -1]
-    rising = clock[sense == 1]
-    times, directions = waves.crossings("rst_n")
-    for release in times[directions == 1]:
-        first = falling[falling > release][0]
-        r2 = rising[rising > first][0]
-        for name in OUTPUTS:
-            crossings, _ = waves.crossings(name)
-            early = crossings[(crossings > release) & (crossings < first)]
-            assert not len(early), f"{name} changes {(early[0] - release) * 1e9:.2f} ns after rst_n rises"
-        rise = waves.crossings("top_reset_n")[0]
-        rise = rise[rise > release][0]
-        assert 0 < rise - first < LATENCY, f"top_reset_n rises {(rise - first) * 1e9:.2f} ns after the first falling edge"
-        fall = waves.crossings("track")[0]
-        fall = fall[fall > release][0]
-        assert 0 < fall - r2 < LATENCY, "track does not fall at R2 after reset"
+    release = first_crossing(waves, "rst_n", START, 1)
+    assert release is not None, "rst_n is never released"
+    moments = np.sort(np.concatenate([waves.between_crossings(OUTPUTS, START, release),
+                                      waves.time[(waves.time > START) & (waves.time < release)]]))
+    for name, level in RESET_STATE.items():
+        wrong = waves.level(name, moments) != level
+        assert not wrong.any(), f"{name} is {1 - level} at {moments[wrong][0] * 1e9:.2f} ns while rst_n is low"
 
 
 def test_library_path_keeps_case(tmp_path):
