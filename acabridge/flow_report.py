@@ -135,11 +135,12 @@ def output_delay(found, corner="slow", prefix="outputs", names=None):
     return value, f"{name} after the {edge} edge"
 
 
-def check_skew(lines):
-    """(skew, driver, switch, slack) of the one data check path in an OpenSTA full-format report.
+def data_check(lines):
+    """(skew, constrained, related, slack) of the one data check path in an OpenSTA full-format report.
 
-    The path's arrival is the switch gate's early arrival, and its required time is the driver gate's late
-    arrival, shared clock path credited, plus the check's hold margin. The skew is the driver's lag.
+    The path's arrival is the constrained output's early arrival, and its required time is the related
+    output's late arrival, shared clock path credited, plus the check's hold margin. The skew is the
+    related output's lag.
     """
     ports = []
     times = {}
@@ -158,22 +159,50 @@ def check_skew(lines):
         slack = re.fullmatch(rf"({NUMBER})\s+slack \((MET|VIOLATED)\)", stripped)
         if slack:
             times["slack"] = [float(slack.group(1))]
+            if (times["slack"][0] < 0) != (slack.group(2) == "VIOLATED"):
+                raise ReportError(f"slack and verdict disagree: {stripped}")
     missing = [label for label in ("data arrival time", "data check hold time", "data required time", "slack")
                if label not in times]
     if missing:
         raise ReportError(f"no data check path, or it lacks {', '.join(missing)}")
     if len(ports) != 2:
         raise ReportError(f"a data check path between two outputs, not {ports}")
-    switch, driver = ports
-    if switch not in CLOSING or driver not in RELEASING:
-        raise ReportError(f"data check from {driver} to {switch}, which is no driver and switch pair")
-    [arrival] = times["data arrival time"]
+    try:
+        [arrival] = times["data arrival time"]
+        [required] = times["data required time"]
+    except ValueError:
+        raise ReportError("unread arrival or required time of the data check") from None
     margin = times["data check hold time"][0]
-    [required] = times["data required time"]
     [slack] = times["slack"]
     if abs(arrival - required - slack) > 2e-3:
         raise ReportError("slack does not match required and arrival of the data check")
-    return required - margin - arrival, driver, switch, slack
+    constrained, related = ports
+    return required - margin - arrival, constrained, related, slack
+
+
+def check_skew(lines):
+    """(skew, driver, switch, slack) of the break-before-make data check in a full-format report.
+
+    The skew is the driver gate's lag behind the switch gate.
+    """
+    skew, switch, driver, slack = data_check(lines)
+    if switch not in CLOSING or driver not in RELEASING:
+        raise ReportError(f"data check from {driver} to {switch}, which is no driver and switch pair")
+    return skew, driver, switch, slack
+
+
+def driver_of(gate):
+    """(side, bit) of the driver that a gate port belongs to, or None."""
+    match = re.fullmatch(r"(?:p_on_n|n_on)_([pn])\[([0-7])\]", gate)
+    return (match.group(1), int(match.group(2))) if match else None
+
+
+def pair_skew(lines):
+    """(skew, lagging gate, leading gate, slack) of the data check between the two gates of one driver."""
+    skew, leading, lagging, slack = data_check(lines)
+    if driver_of(leading) is None or leading == lagging or driver_of(leading) != driver_of(lagging):
+        raise ReportError(f"data check from {lagging} to {leading}, which are not the two gates of one driver")
+    return skew, lagging, leading, slack
 
 
 def output_skew(found):
@@ -182,6 +211,15 @@ def output_skew(found):
     Returns {corner: (skew in ns, driver, switch, slack of the check)} and the worst corner.
     """
     skews = {corner: check_skew(section(found, f"skew {corner}")) for corner in CORNERS}
+    return skews, max(skews, key=lambda corner: skews[corner][0])
+
+
+def driver_pairs(found):
+    """Worst skew between the two gates of one driver, over the corners.
+
+    Returns {corner: (skew in ns, lagging gate, leading gate, slack of the check)} and the worst corner.
+    """
+    skews = {corner: pair_skew(section(found, f"pairs {corner}")) for corner in CORNERS}
     return skews, max(skews, key=lambda corner: skews[corner][0])
 
 
@@ -365,6 +403,9 @@ def figures(report, log, bench_log, power):
     skews, skew_corner = output_skew(found)
     skew, driver, switch, _ = skews[skew_corner]
     skew_slack = min(check[3] for check in skews.values())
+    pairs, pair_corner = driver_pairs(found)
+    pair, lagging, leading, _ = pairs[pair_corner]
+    pair_slack = min(check[3] for check in pairs.values())
     drc, antenna = route_violations(log)
     counts = registers(found)
 
@@ -392,6 +433,9 @@ def figures(report, log, bench_log, power):
         f"enable_output_delay_ns = {enable_delay:.4f}",
         f"output_skew_ns = {skew:.4f}",
         *(f"output_skew_{corner}_ns = {skews[corner][0]:.4f}" for corner in CORNERS),
+        f"driver_pair_skew_ns = {pair:.4f}",
+        *(f"driver_pair_skew_{corner}_ns = {pairs[corner][0]:.4f}" for corner in CORNERS),
+        f"driver_pair_check_slack_ns = {pair_slack:.4f}",
         f"logic_power_continuous_uw = {power_uw(powers, 'continuous'):.2f}",
         f"logic_power_standby_uw = {power_uw(powers, 'standby'):.2f}",
         f"gate_level_failures = {failures}",
@@ -399,6 +443,7 @@ def figures(report, log, bench_log, power):
         f"worst register-to-register hold slack at the {register_corner} corner",
         f"latest switch gate at the slow corner: {delay_output}",
         f"worst skew at the {skew_corner} corner: {driver} behind {switch}",
+        f"worst skew within a driver at the {pair_corner} corner: {lagging} behind {leading}",
         "power at the typical Liberty corner (1.2 V, 25 C) from the routed netlist's gate-level activity, "
         + ", ".join(f"{pins[window]} pins annotated over the {window} window" for window in WINDOWS),
     ]

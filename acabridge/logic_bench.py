@@ -74,6 +74,7 @@ def cell_models():
 
 def run(folder, netlist=None, vcd=None):
     """Compile and run the bench, and return its log."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "logic_bench.vvp"
 

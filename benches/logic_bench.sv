@@ -10,10 +10,11 @@ module logic_bench;
   localparam real FULL_SCALE_MV = 800.0;  // differential peak
   localparam int  REPORTED = 50;          // failures printed in full
 
-  // The start-up count must cover seven time constants of the common-mode taps at the slowest corner,
-  // 50 periods, and the first sampling instant comes at the falling edge after it. A start registered
-  // in standby samples at the fourth falling edge after it and gives data at the thirteenth.
-  localparam int STARTUP_EDGES = 50;
+  // The start-up count covers about seven time constants of the common-mode taps at the slowest
+  // corner, 70 periods, and the first sampling instant comes at the falling edge after it. A start
+  // registered in standby samples at the fourth falling edge after it and gives data at the
+  // thirteenth.
+  localparam int STARTUP_EDGES = 70;
   localparam int WAKE_EDGES = 4;
   localparam int RESULT_EDGES = 13;
 

@@ -5,7 +5,7 @@ module logic_reset;
 
   localparam real PERIOD = 10.0;
   localparam int RESET_PERIODS = 5;
-  localparam int STARTUP_PERIODS = 50;
+  localparam int STARTUP_PERIODS = 70;
   localparam int CONVERSIONS = 5;
   localparam int OUTPUTS = 51;
 

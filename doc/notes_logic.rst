@@ -89,3 +89,90 @@ takes that edge from the LSB group's latch, and drew 168.0 uW. With the extra NO
 output budget and the break-before-make check then needed, the logic draws 167.9 uW in continuous
 conversion, against 150 uW, and 7.9 uW in standby. Of the continuous figure, the 19 switch-gate
 flops take 97 uW, the four latches 17 uW and the five NOR gates of the clock root 10 uW.
+
+One NOR for the MSB group released the drivers late
+---------------------------------------------------
+
+With the P-side and N-side MSB flops on one NOR of their group's latch, so that the two flops of a
+driver shared a clock net, the NOR drove eight clock pins and their clock arrived 0.26 ns after the
+falling edge at the slow Liberty corner, against 0.14 ns for the switch gates' flops.
+``n_on_n[4]`` then lagged ``track_n`` by 131 ps at F0, against 40 ps, and the hold slack fell to
+-91 ps. The group's latch now drives two NORs again, but split by bit (7 and 6 on one, 5 and 4 on
+the other) rather than by side, so that each NOR drives four flops and the two flops of a driver
+still share a clock net.
+
+The two gates of an MSB driver stay more than 40 ps apart at the slow corner
+----------------------------------------------------------------------------
+
+The check that holds the two gates of one driver within 40 ps of each other, where both move, is
+in ``flow/driver_pairs.sdc``, which the flow's report reads after the design's constraints, so that
+the check has a figure of its own (``driver_pair_skew_ns``) and stays out of the hold slack. It is
+not met at the slow Liberty corner. Every figure below is the worst skew of that check, with the
+flow's 5 % derate, from ``flow/run.sh`` on the routed netlist.
+
+========================================================  =========  =========
+Logic                                                     slow (ps)  fast (ps)
+========================================================  =========  =========
+Two flops for every driver, one NOR for each side         136        59
+One flop for each LSB bit, both MSB sides on one NOR      121        51
+One NOR for each pair of MSB bits                         100        43
+Taps on the inverted outputs of both MSB flops of a bit   90         38
+========================================================  =========  =========
+
+The last row is the logic as it stands, so the check is met at the fast corner (slack 1.6 ps) and
+missed by 50 ps at the slow one. Two causes add up there.
+
+OpenSTA credits the common path of a data check only up to the clock pin of the launching flop, as
+a test netlist of one flop driving two ports showed, so the derate acts on the flop's own
+clock-to-output delay on both sides. At the slow corner that
+delay is 0.35 to 0.45 ns, and the derate alone makes 35 to 45 ps of skew, even for two ports on one
+net. The LSB drivers, whose two gates share a net, read 42 to 49 ps at the slow corner and under
+24 ps at the fast one.
+
+An MSB driver must be released in reset (``p_on_n`` at 1, ``n_on`` at 0), and the kit's flops reset
+to 0 only, so one of its gates comes from a true output and the other from an inverted one. The
+true output of ``sg13g2_dfrbp_1`` rises about 60 ps after the inverted one at the slow corner and
+falls with it, so no load on either balances both edges. Without the derate, the worst MSB pair is
+52 ps apart at the slow corner and 23 ps at the fast one (``n_on_n[6]`` behind ``p_on_n_n[6]``).
+The taps that the logic reads the code through sit on the inverted outputs, which tunes the pairs
+for the fast corner, where the derate leaves room for it.
+
+Verilator refused the MSB registers on two clocks
+-------------------------------------------------
+
+With bits 7 and 6 of the MSB registers in one ``always_ff`` block and bits 5 and 4 in another, on
+the two MSB NORs, the cosim build stopped on ``MULTIDRIVEN``. Outside synthesis both NORs are the
+same signal, so the behavioural branch clocks the four bits in one block.
+
+One termination flop put track's edge at R2 at 0.997 ns
+-------------------------------------------------------
+
+With both termination gates on one flop, the placement moved the clock root, and ``track`` left the
+logic 0.997 ns after the rising edge at R2 at the slow Liberty corner, against 1 ns. The path runs
+from the clock pin through the root's OR gate, the LSB group's latch, ``track_hold`` and
+``track_gate``. The root's OR gate is now ``sg13g2_or2_2``, and ``track`` leaves 0.932 ns after the
+edge.
+
+A second latch for the MSB group saved nothing
+----------------------------------------------
+
+We clocked bits 5 and 4 behind a latch of their own, at F0, F2, F4, F5 and F6, and bits 7 and 6 at
+F0, F2, F3 and F4, which saves twelve flop clock edges each conversion. The logic drew 142.8 uW in
+continuous conversion against 142.5 uW without the latch, because the latch's gate pin sees every
+clock edge, and ``track`` left 1.010 ns after R2. The MSB group keeps one latch.
+
+The routed logic's power met its budget at the fourth attempt
+-------------------------------------------------------------
+
+An LSB driver's two gates are equal in every state, and its P side is the complement of its N
+side, so one flop now serves the four gates of an LSB bit, each output driving its side's two ports
+on one net. This needs no buffer: with ``SYNTH_INSBUF = 0`` synthesis leaves the shared net alone,
+and OpenROAD places and routes a net with two ports. Both termination gates likewise share one flop,
+and the result register's clock gate drives its eight flops without a tree. The logic has 33 flops
+(14 of them for the switch gates) and draws 144.15 uW in continuous conversion, against 150 uW, and
+7.90 uW in standby, against 10 uW. The goal of 100 uW is still missed. Of the continuous figure, the
+eight MSB flops take 43 uW, the four LSB flops 25 uW, the four latches 17 uW, the gates of the clock
+root 12 uW, the data register 9 uW and the start flop 6 uW. These figures are from the
+``logic_flow`` bench (``signoff sim`` at the typical corner), on the routed netlist with the
+activity of the logic bench run on it, at the typical Liberty corner. OpenSTA still counts each
+clock pin and latch gate twice, as the previous entry describes.

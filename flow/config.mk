@@ -10,6 +10,10 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 
+# An LSB flop drives the two gates of a driver on one net, so synthesis must not buffer the ports
+# that share it.
+export SYNTH_INSBUF = 0
+
 # SDC_FILE is unset by the time POST_CTS_TCL runs
 export LOGIC_SDC_FILE = $(SDC_FILE)
 
@@ -29,12 +33,14 @@ export DONT_BUFFER_PORTS = 1
 
 # clock tree
 # The cells' fanout limit of 8 holds on the tree too. The clock pin drives the clock root's gates
-# directly, and the root's NOR gates drive their clock pins directly, so only the branches behind
-# the two clock gates get a tree. The tree builder would otherwise balance the start flop against
-# the branches with delay buffers, which cost 0.5 ns of the switch gates' output budget: the start
-# flop and the sleep latch talk to the branches across half a period.
+# directly, and the root's NOR gates drive their clock pins directly, so only the branch behind
+# the mode register's clock gate gets a tree. The tree builder would otherwise balance the start
+# flop against the branches with delay buffers, which cost 0.5 ns of the switch gates' output
+# budget: the start flop and the sleep latch talk to the branches across half a period. The result
+# register's clock gate drives its eight flops directly, which saves the tree's three buffers and the
+# hold buffers that their delay called for.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -distance_between_buffers 100 \
-	-buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay -clk_nets {clk_control clk_result}
+	-buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay -clk_nets {clk_control}
 
 # timing repair
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -51,6 +51,14 @@ foreach corner {slow fast} {
     -format full -digits 4
 }
 
+# the worst skew between the two gates of one driver at each corner
+read_sdc [file join [file dirname $::env(LOGIC_SDC_FILE)] driver_pairs.sdc]
+set driver_gates [get_ports {p_on_n_p[*] n_on_p[*] p_on_n_n[*] n_on_n[*]}]
+foreach corner {slow fast} {
+  section "pairs $corner"
+  report_checks -path_delay min -corner $corner -path_group clk -to $driver_gates -format full -digits 4
+}
+
 section "area"
 report_design_area
 

@@ -4,11 +4,12 @@
 // standby and the wake-up wait. Every register is clocked only at the edges at which it may
 // change, through gates that add no more than one NOR to the switch gates' clock path.
 //
-// The two gates of one driver always come from two flops. The two outputs of one flop serve a
-// cross-side pair instead (p_on_n_p[i] with n_on_n[i], n_on_p[i] with p_on_n_n[i]), which are
-// complements in every state. Every driver gate leaves a flop directly. track and track_n are each
-// one gate of falling-edge flops and a latch open while the clock is high, whose changes lie half a
-// period apart, and top_reset_n leaves its flop through two inverters.
+// The two gates of an MSB driver come from two flops, and the two outputs of one flop serve a
+// cross-side pair (p_on_n_p[i] with n_on_n[i], n_on_p[i] with p_on_n_n[i]), which are complements in
+// every state. One flop serves the four gates of an LSB bit. Every driver gate leaves a flop
+// directly. track and track_n are each one gate of falling-edge flops and a latch open while the
+// clock is high, whose changes lie half a period apart, and top_reset_n leaves its flop through two
+// inverters.
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -34,14 +35,15 @@ module sar_logic (
 
   localparam logic [3:0] LSB_PRESET = 4'b1000;
 
-  // Falling edges of the start-up count, which covers seven time constants of the common-mode taps
-  // at the slowest corner. The sampling instant comes at the falling edge after the count.
-  localparam logic [5:0] STARTUP_PERIODS = 6'd50;
+  // Falling edges of the start-up count, which covers the common-mode taps' slowest time constant
+  // 7.3 times at 1.08 V, slow, -40 C (95.7 ns) and 6.9 times at 1.32 V, slow, -40 C (about
+  // 102 ns). The sampling instant comes at the falling edge after the count.
+  localparam logic [6:0] STARTUP_PERIODS = 7'd70;
 
   // The wake-up wait counts on from WAKE_FIRST to the top of the counter, so that the sampling
   // instant is the fourth falling edge after a start registered in standby.
-  localparam logic [5:0] WAKE_LAST = 6'd63;
-  localparam logic [5:0] WAKE_FIRST = WAKE_LAST - 6'd2;
+  localparam logic [6:0] WAKE_LAST = 7'd127;
+  localparam logic [6:0] WAKE_FIRST = WAKE_LAST - 7'd2;
 
   // N-side gates while tracking: MSB drivers released, LSB drivers on the preset. The P side
   // takes the complements from the same flops.
@@ -56,11 +58,11 @@ module sar_logic (
   logic       clk_msb_b, clk_registers, clk_control, clk_result;
   logic       start_q, lsb_idle, tracking, tracking_gate, holding, deciding;
   logic       standby;
-  logic [5:0] count;
-  logic [7:0] code, trial, code_next;
+  logic [6:0] count;
+  logic [7:0] code, trial, code_next, result;
   logic       phase_1, finishing;
   logic       deciding_next, top_reset_n_next, compare_on_next, standby_next, changes_mode;
-  logic [5:0] count_next;
+  logic [6:0] count_next;
   logic [7:0] n_on_n_next, p_on_n_n_next;
   logic       term_n_on_next;
 
@@ -68,16 +70,30 @@ module sar_logic (
   // The logic reads the code through inverters of its own, and the termination and reset-switch
   // state from the inverted outputs of their flops, so that no switch gate carries more than its
   // port. Inverters rather than buffers, because the flow removes the netlist's buffers.
+  //
+  // An MSB flop's inverted output rises 20 to 35 ps before its true output at the fast Liberty
+  // corner, and each MSB driver takes one gate from each, so the taps sit on the inverted outputs,
+  // where their load brings the two gates of a driver closer. The logic reads an MSB bit from its
+  // P-side PMOS gate, which gives the code bit in every state, and the result register reads it
+  // from its N-side PMOS gate, which gives it from F2 to F0.
 `ifdef SYNTHESIS
-  logic [7:0] code_n;
+  logic [3:0] code_n;
+  logic [7:4] result_n;
 
   for (genvar i = 0; i < 8; i++) begin : taps
-    sg13g2_inv_1 code_tap (.A(n_on_n[i]), .Y(code_n[i]));
+    if (i >= 4) begin : msb
+      sg13g2_inv_1 code_tap (.A(p_on_n_p[i]), .Y(code[i]));
+      sg13g2_inv_1 result_tap (.A(p_on_n_n[i]), .Y(result_n[i]));
+    end else begin : lsb
+      sg13g2_inv_1 code_tap (.A(n_on_n[i]), .Y(code_n[i]));
+      assign code[i] = !code_n[i];
+    end
   end
 
-  assign code = ~code_n;
+  assign result = {~result_n, code[3:1], comp};
 `else
   assign code = n_on_n;
+  assign result = {code[7:1], comp};
 `endif
 
   assign deciding  = !tracking;
@@ -106,7 +122,7 @@ module sar_logic (
       compare_on_next = start_q;
       standby_next = !start_q;
     end else begin
-      count_next = count + 6'd1;
+      count_next = count + 7'd1;
     end
   end
 
@@ -158,42 +174,52 @@ module sar_logic (
   );
 
   // Switch gates
-  // The two outputs of each driver flop serve a cross-side pair. The kit's flops reset to 0 only, so
-  // a gate that resets to 1 comes from the inverted output of a flop that holds its complement. The
-  // flops are placed here rather than in a submodule, so that synthesis puts no buffer between a
-  // flop and its port.
+  // The kit's flops reset to 0 only, so a gate that resets to 1 comes from the inverted output of a
+  // flop that holds its complement. The flops are placed here rather than in a submodule, so that
+  // synthesis puts no buffer between a flop and its port.
 `ifdef SYNTHESIS
-  // The MSB group takes two NORs of the same latch, one for each side's flops, so that its releasing
-  // flops see a clock as early as the switch gates' flops.
-  for (genvar i = 0; i < 8; i++) begin : drivers
-    logic clk_n_gate, clk_p_gate;
+  // An MSB driver's two gates differ only when it is released, so each has a flop of its own. The
+  // two outputs of one flop serve a cross-side pair instead. The group's latch drives two NORs, one
+  // for bits 7 and 6 and one for bits 5 and 4, so that the two flops of a driver share a clock net
+  // and the releasing flops see a clock as early as the switch gates' flops.
+  for (genvar i = 4; i < 8; i++) begin : msb_drivers
+    logic clk_bit;
 
-    assign clk_n_gate = i >= 4 ? clk_fall[MSB] : clk_fall[LSB];
-    assign clk_p_gate = i >= 4 ? clk_msb_b : clk_fall[LSB];
+    assign clk_bit = i >= 6 ? clk_fall[MSB] : clk_msb_b;
 
-    if (TRACK_N_ON_N[i]) begin : p_gate_n_gate
-      sg13g2_dfrbp_1 flop (.CLK(clk_n_gate), .RESET_B(rst_n), .D(!n_on_n_next[i]), .Q(p_on_n_p[i]),
-                           .Q_N(n_on_n[i]));
-    end else begin : p_gate_n_gate
-      sg13g2_dfrbp_1 flop (.CLK(clk_n_gate), .RESET_B(rst_n), .D(n_on_n_next[i]), .Q(n_on_n[i]),
+    sg13g2_dfrbp_1 n_side (.CLK(clk_bit), .RESET_B(rst_n), .D(n_on_n_next[i]), .Q(n_on_n[i]),
                            .Q_N(p_on_n_p[i]));
-    end
-
-    if (TRACK_P_ON_N_N[i]) begin : n_gate_p_gate
-      sg13g2_dfrbp_1 flop (.CLK(clk_p_gate), .RESET_B(rst_n), .D(!p_on_n_n_next[i]), .Q(n_on_p[i]),
+    sg13g2_dfrbp_1 p_side (.CLK(clk_bit), .RESET_B(rst_n), .D(!p_on_n_n_next[i]), .Q(n_on_p[i]),
                            .Q_N(p_on_n_n[i]));
-    end else begin : n_gate_p_gate
-      sg13g2_dfrbp_1 flop (.CLK(clk_p_gate), .RESET_B(rst_n), .D(p_on_n_n_next[i]), .Q(p_on_n_n[i]),
-                           .Q_N(n_on_p[i]));
-    end
   end
 
-  // Each termination gate has a flop of its own, because one net can't drive two ports without a
-  // buffer on one of them.
-  sg13g2_dfrbp_1 p_termination (.CLK(clk_fall[SWITCHES]), .RESET_B(rst_n), .D(term_n_on_next),
-                                .Q(term_n_on_p), .Q_N(tracking_gate));
-  sg13g2_dfrbp_1 n_termination (.CLK(clk_fall[SWITCHES]), .RESET_B(rst_n), .D(term_n_on_next),
-                                .Q(term_n_on_n), .Q_N(tracking));
+  // An LSB driver's two gates are equal in every state, and the P side is the complement of the N
+  // side, so one flop serves the four gates of a bit. Each output drives its side's two ports on
+  // one net, which keeps the two gates of a driver together.
+  for (genvar i = 0; i < 4; i++) begin : lsb_drivers
+    logic n_gates, p_gates;
+
+    if (LSB_PRESET[i]) begin : preset_high
+      sg13g2_dfrbp_1 flop (.CLK(clk_fall[LSB]), .RESET_B(rst_n), .D(!n_on_n_next[i]), .Q(p_gates),
+                           .Q_N(n_gates));
+    end else begin : preset_low
+      sg13g2_dfrbp_1 flop (.CLK(clk_fall[LSB]), .RESET_B(rst_n), .D(n_on_n_next[i]), .Q(n_gates),
+                           .Q_N(p_gates));
+    end
+
+    assign p_on_n_n[i] = n_gates;
+    assign n_on_n[i]   = n_gates;
+    assign p_on_n_p[i] = p_gates;
+    assign n_on_p[i]   = p_gates;
+  end
+
+  // One flop serves both termination gates on one net, and its inverted output gives the tracking
+  // state to the TG gates and to the logic.
+  sg13g2_dfrbp_1 termination (.CLK(clk_fall[SWITCHES]), .RESET_B(rst_n), .D(term_n_on_next),
+                              .Q(term_n_on_p), .Q_N(tracking));
+
+  assign term_n_on_n   = term_n_on_p;
+  assign tracking_gate = tracking;
 
   // top_reset_n leaves through two inverters, which put its edge at F0 behind the drivers' release
   // at every corner.
@@ -205,30 +231,25 @@ module sar_logic (
   sg13g2_inv_1 reset_switches_gate (.A(reset_switches_n), .Y(top_reset_n));
 `else
   logic [7:4] msb_n_on_n, msb_p_on_n_n;
-  logic [3:0] lsb_n_on_n, lsb_p_on_n_n;
+  logic [3:0] lsb_gates;
 
   always_ff @(posedge clk_fall[MSB] or negedge rst_n) begin
-    if (!rst_n) msb_n_on_n <= TRACK_N_ON_N[7:4];
-    else msb_n_on_n <= n_on_n_next[7:4];
-  end
-
-  always_ff @(posedge clk_msb_b or negedge rst_n) begin
-    if (!rst_n) msb_p_on_n_n <= TRACK_P_ON_N_N[7:4];
-    else msb_p_on_n_n <= p_on_n_n_next[7:4];
-  end
-
-  always_ff @(posedge clk_fall[LSB] or negedge rst_n) begin
     if (!rst_n) begin
-      lsb_n_on_n   <= TRACK_N_ON_N[3:0];
-      lsb_p_on_n_n <= TRACK_P_ON_N_N[3:0];
+      msb_n_on_n   <= TRACK_N_ON_N[7:4];
+      msb_p_on_n_n <= TRACK_P_ON_N_N[7:4];
     end else begin
-      lsb_n_on_n   <= n_on_n_next[3:0];
-      lsb_p_on_n_n <= p_on_n_n_next[3:0];
+      msb_n_on_n   <= n_on_n_next[7:4];
+      msb_p_on_n_n <= p_on_n_n_next[7:4];
     end
   end
 
-  assign n_on_n   = {msb_n_on_n, lsb_n_on_n};
-  assign p_on_n_n = {msb_p_on_n_n, lsb_p_on_n_n};
+  always_ff @(posedge clk_fall[LSB] or negedge rst_n) begin
+    if (!rst_n) lsb_gates <= LSB_PRESET;
+    else lsb_gates <= n_on_n_next[3:0];
+  end
+
+  assign n_on_n   = {msb_n_on_n, lsb_gates};
+  assign p_on_n_n = {msb_p_on_n_n, lsb_gates};
 
   always_ff @(posedge clk_fall[SWITCHES] or negedge rst_n) begin
     if (!rst_n) begin
@@ -259,7 +280,7 @@ module sar_logic (
     if (!rst_n) begin
       compare_on <= 1'b0;
       standby    <= 1'b0;
-      count      <= 6'd0;
+      count      <= 7'd0;
     end else begin
       compare_on <= compare_on_next;
       standby    <= standby_next;
@@ -270,7 +291,7 @@ module sar_logic (
   // Result, clocked at F0 only
   always_ff @(posedge clk_result or negedge rst_n) begin
     if (!rst_n) data <= 8'd0;
-    else data <= {code[7:1], comp};
+    else data <= result;
   end
 
   // start, registered at every rising edge
@@ -310,8 +331,9 @@ endmodule
 // is a NOR of clk and its latch, which passes an edge only when the group is active. A latch moves
 // only while clk is high, so no NOR can cut a pulse. Asleep, the sleep latch holds clk_rise high,
 // which stops every latch behind it, and the groups' latches, open, hold each NOR's output low. Each
-// NOR drives its group's clock pins directly, so the branches need no tree. The switch group has a
-// second NOR for valid and the clock gates, which keeps the load off the switch gates' clock.
+// NOR drives its group's clock pins directly, so the branches need no tree. The MSB group has a
+// second NOR, four flops on each, and the switch group has a second NOR for valid and the clock
+// gates, which keeps the load off the switch gates' clock.
 module sar_clock_root (
     input  logic       clk,
     input  logic       rst_n,
@@ -328,7 +350,7 @@ module sar_clock_root (
 
 `ifdef SYNTHESIS
   sg13g2_dlhrq_1 sleep_latch (.GATE(clk), .RESET_B(rst_n), .D(asleep), .Q(sleep));
-  sg13g2_or2_1 rise (.A(clk), .B(sleep), .X(clk_rise));
+  sg13g2_or2_2 rise (.A(clk), .B(sleep), .X(clk_rise));
   for (genvar i = 0; i < 3; i++) begin : groups
     sg13g2_dlhrq_1 latch (.GATE(clk_rise), .RESET_B(rst_n), .D(!active[i]), .Q(idle[i]));
     sg13g2_nor2_2 gate (.A(clk), .B(idle[i]), .Y(clk_fall[i]));

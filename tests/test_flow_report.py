@@ -17,24 +17,27 @@ ACTIVITY = CASES / "flow_activity.vcd"
 
 # figures of the excerpt, a report of the routed logic read by hand
 SETUP = 0.0
-HOLD = 0.0455
-REGISTER_HOLD = 0.0455
+HOLD = 0.055
+REGISTER_HOLD = 0.0872
 SKEW_CHECK = 0.055
-SKEW_SLOW = -0.0509
-SKEW_FAST = -0.0149
-AREA = 3413.0
-FLOPS = 37
+SKEW_SLOW = -0.0473
+SKEW_FAST = -0.015
+PAIR_SLOW = 0.0903
+PAIR_FAST = 0.0384
+PAIR_CHECK = -0.0503
+AREA = 3271.0
+FLOPS = 33
 LATCHES = 4
-OUTPUT_DELAY = 0.971
-RESULT_DELAY = 1.6189
-CONTINUOUS_UW = 167.93
-STANDBY_UW = 7.8973
+OUTPUT_DELAY = 0.9323
+RESULT_DELAY = 1.5247
+CONTINUOUS_UW = 144.15
+STANDBY_UW = 7.8959
 
 # latest arrivals in the excerpt's section "outputs slow fall" and "other outputs slow fall", ns
-LATEST_P_ON_N_P7 = 5.5584
-LATEST_N_ON_P4 = 5.5902
-LATEST_N_ON_P7 = 5.5902
-LATEST_VALID = 5.7327
+LATEST_P_ON_N_P7 = 5.5933
+LATEST_N_ON_P4 = 5.6077
+LATEST_N_ON_P7 = 5.5966
+LATEST_VALID = 5.6411
 
 
 def figures(report=REPORT, route=ROUTE, bench=BENCH, power=POWER):
@@ -117,6 +120,74 @@ def test_skew_is_the_driver_lag_of_the_data_check():
     assert values["output_skew_ns"] == pytest.approx(max(SKEW_SLOW, SKEW_FAST))
 
 
+def test_pair_skew_is_the_lag_within_one_driver():
+    values = figures()
+    assert values["driver_pair_skew_slow_ns"] == pytest.approx(PAIR_SLOW)
+    assert values["driver_pair_skew_fast_ns"] == pytest.approx(PAIR_FAST)
+    assert values["driver_pair_skew_ns"] == pytest.approx(max(PAIR_SLOW, PAIR_FAST))
+    assert values["driver_pair_check_slack_ns"] == pytest.approx(PAIR_CHECK)
+
+
+def pair_path(constrained, related, arrival, related_arrival, margin=-0.04):
+    """A data check path between two outputs in OpenSTA's full format, with its times worked out."""
+    required = related_arrival + margin
+    slack = arrival - required
+    verdict = "MET" if slack >= 0 else "VIOLATED"
+    return f"""== pairs slow
+Startpoint: flop_a (rising edge-triggered flip-flop clocked by clk')
+Endpoint:  (rising edge-triggered data to data check clocked by clk)
+Path Group: clk
+Path Type: min
+Corner: slow
+
+    Delay      Time   Description
+-------------------------------------------------------------
+  15.0000   15.0000   clock clk' (rise edge)
+   0.1000   15.1000   clock network delay (propagated)
+   0.0000   15.1000 ^ flop_a/CLK (sg13g2_dfrbp_1)
+{arrival - 15.101:9.4f} {arrival - 0.001:9.4f} ^ flop_a/Q_N (sg13g2_dfrbp_1)
+   0.0010 {arrival:9.4f} ^ {constrained} (out)
+          {arrival:9.4f}   data arrival time
+
+  15.0000   15.0000   clock clk' (rise edge)
+   0.1000   15.1000   clock network delay (propagated)
+   0.0000   15.1000   clock reconvergence pessimism
+            15.1000 ^ flop_b/CLK (sg13g2_dfrbp_1)
+{related_arrival - 15.101:9.4f} {related_arrival - 0.001:9.4f} ^ flop_b/Q (sg13g2_dfrbp_1)
+   0.0010 {related_arrival:9.4f} ^ {related} (out)
+{margin:9.4f} {required:9.4f}   data check hold time
+          {required:9.4f}   data required time
+-------------------------------------------------------------
+          {required:9.4f}   data required time
+         {-arrival:9.4f}   data arrival time
+-------------------------------------------------------------
+          {slack:9.4f}   slack ({verdict})
+
+"""
+
+
+def with_pair(path):
+    return REPORT.replace(section_of(REPORT, "pairs slow"), path)
+
+
+def test_pair_skew_of_a_known_path_in_both_orders():
+    # n_on_p[2] 50 ps behind p_on_n_p[2]: skew 50 ps, slack 40 - 50 ps
+    lagging = figures(with_pair(pair_path("p_on_n_p[2]", "n_on_p[2]", 15.30, 15.35)))
+    assert lagging["driver_pair_skew_slow_ns"] == pytest.approx(0.05)
+    assert lagging["driver_pair_skew_ns"] == pytest.approx(0.05)
+    assert lagging["driver_pair_check_slack_ns"] == pytest.approx(-0.01)
+    # the other way round, n_on_p[2] 50 ps ahead, which leaves the fast corner's check the worst
+    leading = figures(with_pair(pair_path("p_on_n_p[2]", "n_on_p[2]", 15.35, 15.30)))
+    assert leading["driver_pair_skew_slow_ns"] == pytest.approx(-0.05)
+    assert leading["driver_pair_skew_ns"] == pytest.approx(PAIR_FAST)
+    assert leading["driver_pair_check_slack_ns"] == pytest.approx(0.04 - PAIR_FAST)
+
+
+def test_pair_skew_names_the_lagging_gate():
+    lines = flow_report.figures(with_pair(pair_path("p_on_n_n[5]", "n_on_n[5]", 15.30, 15.45)), ROUTE, BENCH, POWER)
+    assert "worst skew within a driver at the slow corner: n_on_n[5] behind p_on_n_n[5]" in lines
+
+
 # worst over the corners, in either order
 
 def test_worst_slacks_in_either_corner_order():
@@ -130,6 +201,13 @@ def test_worst_skew_in_either_corner_order():
     swapped = figures(swap_corners(REPORT))
     assert swapped["output_skew_ns"] == pytest.approx(max(SKEW_SLOW, SKEW_FAST))
     assert swapped["output_skew_fast_ns"] == pytest.approx(SKEW_SLOW)
+
+
+def test_worst_pair_skew_in_either_corner_order():
+    swapped = figures(swap_corners(REPORT))
+    assert swapped["driver_pair_skew_ns"] == pytest.approx(max(PAIR_SLOW, PAIR_FAST))
+    assert swapped["driver_pair_skew_fast_ns"] == pytest.approx(PAIR_SLOW)
+    assert swapped["driver_pair_check_slack_ns"] == pytest.approx(PAIR_CHECK)
 
 
 def test_latest_output_in_either_order():
@@ -150,7 +228,8 @@ def test_route_violations_add_the_last_drc_count_and_antennas():
 # missing and garbled input
 
 @pytest.mark.parametrize("name", ["clocks", "setup fast", "hold slow", "register hold fast", "outputs slow fall",
-                                  "other outputs slow rise", "skew fast", "area", "registers"])
+                                  "other outputs slow rise", "skew fast", "pairs slow", "pairs fast", "area",
+                                  "registers"])
 def test_missing_section_fails(name):
     with pytest.raises(flow_report.ReportError, match=name):
         figures(REPORT.replace(f"== {name}\n", f"== {name} left out\n"))
@@ -200,6 +279,29 @@ def test_data_check_between_the_wrong_outputs_fails():
     switch = re.search(r"[v^] (track|track_n|top_reset_n) \(out\)", skew).group(1)
     with pytest.raises(flow_report.ReportError, match="no driver and switch pair"):
         figures(REPORT.replace(skew, skew.replace(f"{switch} (out)", "valid (out)")))
+
+
+@pytest.mark.parametrize("constrained, related", [
+    ("p_on_n_p[2]", "n_on_p[3]"),
+    ("p_on_n_p[2]", "n_on_n[2]"),
+    ("p_on_n_p[2]", "p_on_n_p[2]"),
+    ("track", "n_on_p[2]"),
+])
+def test_pair_of_gates_of_two_drivers_fails(constrained, related):
+    with pytest.raises(flow_report.ReportError, match="not the two gates of one driver"):
+        figures(with_pair(pair_path(constrained, related, 15.30, 15.35)))
+
+
+def test_pair_slack_with_the_wrong_verdict_fails():
+    path = pair_path("p_on_n_p[2]", "n_on_p[2]", 15.30, 15.35)
+    with pytest.raises(flow_report.ReportError, match="verdict"):
+        figures(with_pair(path.replace("(VIOLATED)", "(MET)")))
+
+
+def test_pair_path_without_its_required_time_fails():
+    path = pair_path("p_on_n_p[2]", "n_on_p[2]", 15.30, 15.35)
+    with pytest.raises(flow_report.ReportError, match="data required time"):
+        figures(with_pair(path.replace("data required time", "required")))
 
 
 def test_no_data_check_path_fails():

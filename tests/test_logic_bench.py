@@ -55,6 +55,14 @@ def test_simulation_without_result_fails(tmp_path, monkeypatch):
     assert "conversions = 3" in (tmp_path / "logic_bench.log").read_text()
 
 
+def test_relative_run_folder(tmp_path, monkeypatch):
+    # vvp runs in the run folder, so a folder given relative to the caller must still find its binary
+    monkeypatch.setattr(logic_bench, "SOURCES", [str(CASES / "logic_bench_silent.sv")])
+    monkeypatch.chdir(tmp_path)
+    assert logic_bench.main(["run"]) == 1
+    assert "conversions = 3" in (tmp_path / "run" / "logic_bench.log").read_text()
+
+
 def test_no_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic_bench.main([]) == 2

@@ -20,7 +20,7 @@ LSB_PRESET = 0b1000
 
 # The count that the start-up needs, in falling edges, and the falling edges from a start registered
 # in standby to the sampling instant and to the data
-STARTUP_EDGES = 50
+STARTUP_EDGES = 70
 WAKE_EDGES = 4
 RESULT_EDGES = 13
 
@@ -91,7 +91,7 @@ class Waves:
             pytest.fail(f"{path.name} does not hold {len(names)} columns on every row")
         self.time = table[:, 0]
         self.columns = {name: table[:, index] for index, name in enumerate(names)}
-        if self.time[-1] < 1040e-9:
+        if self.time[-1] < 1240e-9:
             pytest.fail(f"{path.name} stops at {self.time[-1] * 1e9:.1f} ns")
 
     def crossings(self, name):

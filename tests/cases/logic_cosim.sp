@@ -7,13 +7,13 @@ SAR logic alone through d_cosim and Verilator
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
 
-* reset for the first three cycles; the start-up count then runs to the falling edge at 530.05 ns
+* reset for the first three cycles; the start-up count then runs to the falling edge at 730.05 ns
 vrst rst_source 0 pwl(0 0 32n 0 32.1n {vdd})
 rrst rst_source rst_n 50
 
 * start held high through the count and two conversions, dropped in the third, which ends in
-* standby at 830.05 ns, and raised for one rising edge (865.05 ns), which samples at 900.05 ns
-vstart start_source 0 pwl(0 {vdd} 782n {vdd} 782.1n 0 862n 0 862.1n {vdd} 872n {vdd} 872.1n 0)
+* standby at 1030.05 ns, and raised for one rising edge (1065.05 ns), which samples at 1100.05 ns
+vstart start_source 0 pwl(0 {vdd} 982n {vdd} 982.1n 0 1062n 0 1062.1n {vdd} 1072n {vdd} 1072.1n 0)
 rstart start_source start 50
 
 * comparator, 1 ns after each rising edge
@@ -21,26 +21,30 @@ rstart start_source start 50
 * F0. At every other edge comp toggles, and the logic must ignore it.
 vcomp comp_source 0 pwl(0 0
 + 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0 26n 0 26.1n {vdd} 36n {vdd} 36.1n 0 46n 0 46.1n {vdd}
-+ 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0
-+ 106n 0 106.1n {vdd} 116n {vdd} 116.1n 0 126n 0 126.1n {vdd} 136n {vdd} 136.1n 0 146n 0
-+ 146.1n {vdd} 156n {vdd} 156.1n 0 166n 0 166.1n {vdd} 176n {vdd} 176.1n 0 186n 0 186.1n {vdd}
-+ 196n {vdd} 196.1n 0 206n 0 206.1n {vdd} 216n {vdd} 216.1n 0 226n 0 226.1n {vdd} 236n {vdd}
-+ 236.1n 0 246n 0 246.1n {vdd} 256n {vdd} 256.1n 0 266n 0 266.1n {vdd} 276n {vdd} 276.1n 0
-+ 286n 0 286.1n {vdd} 296n {vdd} 296.1n 0 306n 0 306.1n {vdd} 316n {vdd} 316.1n 0 326n 0
-+ 326.1n {vdd} 336n {vdd} 336.1n 0 346n 0 346.1n {vdd} 356n {vdd} 356.1n 0 366n 0 366.1n {vdd}
-+ 376n {vdd} 376.1n 0 386n 0 386.1n {vdd} 396n {vdd} 396.1n 0 406n 0 406.1n {vdd} 416n {vdd}
-+ 416.1n 0 426n 0 426.1n {vdd} 436n {vdd} 436.1n 0 446n 0 446.1n {vdd} 456n {vdd} 456.1n 0
-+ 466n 0 466.1n {vdd} 476n {vdd} 476.1n 0 486n 0 486.1n {vdd} 496n {vdd} 496.1n 0 506n 0
-+ 506.1n {vdd} 516n {vdd} 516.1n 0 526n 0 526.1n {vdd} 536n {vdd} 536.1n 0 546n 0 546.1n {vdd}
-+ 566n {vdd} 566.1n 0 576n 0 576.1n {vdd} 596n {vdd} 596.1n 0 616n 0 616.1n {vdd} 626n {vdd}
-+ 626.1n 0 636n 0 636.1n {vdd} 646n {vdd} 646.1n 0 666n 0 666.1n {vdd} 676n {vdd} 676.1n 0
-+ 696n 0 696.1n {vdd} 716n {vdd} 716.1n 0 726n 0 726.1n {vdd} 736n {vdd} 736.1n 0 746n 0
-+ 746.1n {vdd} 826n {vdd} 826.1n 0 836n 0 836.1n {vdd} 846n {vdd} 846.1n 0 856n 0 856.1n {vdd}
-+ 866n {vdd} 866.1n 0 876n 0 876.1n {vdd} 886n {vdd} 886.1n 0 896n 0 896.1n {vdd} 906n {vdd}
-+ 906.1n 0 916n 0 916.1n {vdd} 926n {vdd} 926.1n 0 936n 0 936.1n {vdd} 946n {vdd} 946.1n 0
-+ 966n 0 966.1n {vdd} 976n {vdd} 976.1n 0 986n 0 986.1n {vdd} 996n {vdd} 996.1n 0 1006n 0
-+ 1006.1n {vdd} 1016n {vdd} 1016.1n 0 1026n 0 1026.1n {vdd} 1036n {vdd} 1036.1n 0 1046n 0
-+ 1046.1n {vdd}
++ 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0 106n 0
++ 106.1n {vdd} 116n {vdd} 116.1n 0 126n 0 126.1n {vdd} 136n {vdd} 136.1n 0 146n 0 146.1n {vdd}
++ 156n {vdd} 156.1n 0 166n 0 166.1n {vdd} 176n {vdd} 176.1n 0 186n 0 186.1n {vdd} 196n {vdd}
++ 196.1n 0 206n 0 206.1n {vdd} 216n {vdd} 216.1n 0 226n 0 226.1n {vdd} 236n {vdd} 236.1n 0 246n 0
++ 246.1n {vdd} 256n {vdd} 256.1n 0 266n 0 266.1n {vdd} 276n {vdd} 276.1n 0 286n 0 286.1n {vdd}
++ 296n {vdd} 296.1n 0 306n 0 306.1n {vdd} 316n {vdd} 316.1n 0 326n 0 326.1n {vdd} 336n {vdd}
++ 336.1n 0 346n 0 346.1n {vdd} 356n {vdd} 356.1n 0 366n 0 366.1n {vdd} 376n {vdd} 376.1n 0 386n 0
++ 386.1n {vdd} 396n {vdd} 396.1n 0 406n 0 406.1n {vdd} 416n {vdd} 416.1n 0 426n 0 426.1n {vdd}
++ 436n {vdd} 436.1n 0 446n 0 446.1n {vdd} 456n {vdd} 456.1n 0 466n 0 466.1n {vdd} 476n {vdd}
++ 476.1n 0 486n 0 486.1n {vdd} 496n {vdd} 496.1n 0 506n 0 506.1n {vdd} 516n {vdd} 516.1n 0 526n 0
++ 526.1n {vdd} 536n {vdd} 536.1n 0 546n 0 546.1n {vdd} 556n {vdd} 556.1n 0 566n 0 566.1n {vdd}
++ 576n {vdd} 576.1n 0 586n 0 586.1n {vdd} 596n {vdd} 596.1n 0 606n 0 606.1n {vdd} 616n {vdd}
++ 616.1n 0 626n 0 626.1n {vdd} 636n {vdd} 636.1n 0 646n 0 646.1n {vdd} 656n {vdd} 656.1n 0 666n 0
++ 666.1n {vdd} 676n {vdd} 676.1n 0 686n 0 686.1n {vdd} 696n {vdd} 696.1n 0 706n 0 706.1n {vdd}
++ 716n {vdd} 716.1n 0 726n 0 726.1n {vdd} 736n {vdd} 736.1n 0 746n 0 746.1n {vdd} 766n {vdd}
++ 766.1n 0 776n 0 776.1n {vdd} 796n {vdd} 796.1n 0 816n 0 816.1n {vdd} 826n {vdd} 826.1n 0 836n 0
++ 836.1n {vdd} 846n {vdd} 846.1n 0 866n 0 866.1n {vdd} 876n {vdd} 876.1n 0 896n 0 896.1n {vdd}
++ 916n {vdd} 916.1n 0 926n 0 926.1n {vdd} 936n {vdd} 936.1n 0 946n 0 946.1n {vdd} 1026n {vdd}
++ 1026.1n 0 1036n 0 1036.1n {vdd} 1046n {vdd} 1046.1n 0 1056n 0 1056.1n {vdd} 1066n {vdd}
++ 1066.1n 0 1076n 0 1076.1n {vdd} 1086n {vdd} 1086.1n 0 1096n 0 1096.1n {vdd} 1106n {vdd}
++ 1106.1n 0 1116n 0 1116.1n {vdd} 1126n {vdd} 1126.1n 0 1136n 0 1136.1n {vdd} 1146n {vdd}
++ 1146.1n 0 1166n 0 1166.1n {vdd} 1176n {vdd} 1176.1n 0 1186n 0 1186.1n {vdd} 1196n {vdd}
++ 1196.1n 0 1206n 0 1206.1n {vdd} 1216n {vdd} 1216.1n 0 1226n 0 1226.1n {vdd} 1236n {vdd}
++ 1236.1n 0 1246n 0 1246.1n {vdd}
 + )
 rcomp comp_source comp 50
 
@@ -77,7 +81,7 @@ aout
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 
 .control
-tran 1n 1050n
+tran 1n 1250n
 set wr_singlescale
 set wr_vecnames
 wrdata logic_cosim.txt clk rst_n start comp bias_on compare_on busy
