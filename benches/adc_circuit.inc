@@ -51,35 +51,60 @@ asar [d_start d_rst_n d_clk d_comp]
 + d_term_p_on_n_p d_term_n_on_p d_term_p_on_n_n d_term_n_on_n d_track d_track_n d_top_reset_n d_valid
 + d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
 + ] sar_logic
-.model logic_lag d_buffer(rise_delay={1p + logic_lag} fall_delay={1p + logic_lag})
+* Within one driver the routed logic's two gates may also lie apart by pair_skew, the gate that turns
+* a device off behind the one that turns the other device on, which is the order that eats the gate
+* buffers' break-before-make gap: p_on_n late on its rising edges and n_on late on its falling ones.
+.param pair_skew=0
+.param pair_lag={pair_skew}
+.model lag_late_rise d_buffer(rise_delay={1p + logic_lag + pair_lag} fall_delay={1p + logic_lag})
+.model lag_late_fall d_buffer(rise_delay={1p + logic_lag} fall_delay={1p + logic_lag + pair_lag})
+.model late_rise d_buffer(rise_delay={1p + pair_lag} fall_delay=1p)
+.model late_fall d_buffer(rise_delay=1p fall_delay={1p + pair_lag})
 .model logic_lead d_buffer(rise_delay=1p fall_delay=1p)
-alag_p_on_n_p7 d_p_on_n_p7 s_p_on_n_p7 logic_lag
-alag_p_on_n_p6 d_p_on_n_p6 s_p_on_n_p6 logic_lag
-alag_p_on_n_p5 d_p_on_n_p5 s_p_on_n_p5 logic_lag
-alag_p_on_n_p4 d_p_on_n_p4 s_p_on_n_p4 logic_lag
-alag_n_on_p7 d_n_on_p7 s_n_on_p7 logic_lag
-alag_n_on_p6 d_n_on_p6 s_n_on_p6 logic_lag
-alag_n_on_p5 d_n_on_p5 s_n_on_p5 logic_lag
-alag_n_on_p4 d_n_on_p4 s_n_on_p4 logic_lag
-alag_p_on_n_n7 d_p_on_n_n7 s_p_on_n_n7 logic_lag
-alag_p_on_n_n6 d_p_on_n_n6 s_p_on_n_n6 logic_lag
-alag_p_on_n_n5 d_p_on_n_n5 s_p_on_n_n5 logic_lag
-alag_p_on_n_n4 d_p_on_n_n4 s_p_on_n_n4 logic_lag
-alag_n_on_n7 d_n_on_n7 s_n_on_n7 logic_lag
-alag_n_on_n6 d_n_on_n6 s_n_on_n6 logic_lag
-alag_n_on_n5 d_n_on_n5 s_n_on_n5 logic_lag
-alag_n_on_n4 d_n_on_n4 s_n_on_n4 logic_lag
-alag_term_n_on_p d_term_n_on_p s_term_n_on_p logic_lag
-alag_term_n_on_n d_term_n_on_n s_term_n_on_n logic_lag
+alag_p_on_n_p7 d_p_on_n_p7 s_p_on_n_p7 lag_late_rise
+alag_p_on_n_p6 d_p_on_n_p6 s_p_on_n_p6 lag_late_rise
+alag_p_on_n_p5 d_p_on_n_p5 s_p_on_n_p5 lag_late_rise
+alag_p_on_n_p4 d_p_on_n_p4 s_p_on_n_p4 lag_late_rise
+alag_n_on_p7 d_n_on_p7 s_n_on_p7 lag_late_fall
+alag_n_on_p6 d_n_on_p6 s_n_on_p6 lag_late_fall
+alag_n_on_p5 d_n_on_p5 s_n_on_p5 lag_late_fall
+alag_n_on_p4 d_n_on_p4 s_n_on_p4 lag_late_fall
+alag_p_on_n_n7 d_p_on_n_n7 s_p_on_n_n7 lag_late_rise
+alag_p_on_n_n6 d_p_on_n_n6 s_p_on_n_n6 lag_late_rise
+alag_p_on_n_n5 d_p_on_n_n5 s_p_on_n_n5 lag_late_rise
+alag_p_on_n_n4 d_p_on_n_n4 s_p_on_n_n4 lag_late_rise
+alag_n_on_n7 d_n_on_n7 s_n_on_n7 lag_late_fall
+alag_n_on_n6 d_n_on_n6 s_n_on_n6 lag_late_fall
+alag_n_on_n5 d_n_on_n5 s_n_on_n5 lag_late_fall
+alag_n_on_n4 d_n_on_n4 s_n_on_n4 lag_late_fall
+alag_term_n_on_p d_term_n_on_p s_term_n_on_p lag_late_fall
+alag_term_n_on_n d_term_n_on_n s_term_n_on_n lag_late_fall
+apair_p_on_n_p3 d_p_on_n_p3 s_p_on_n_p3 late_rise
+apair_p_on_n_p2 d_p_on_n_p2 s_p_on_n_p2 late_rise
+apair_p_on_n_p1 d_p_on_n_p1 s_p_on_n_p1 late_rise
+apair_p_on_n_p0 d_p_on_n_p0 s_p_on_n_p0 late_rise
+apair_n_on_p3 d_n_on_p3 s_n_on_p3 late_fall
+apair_n_on_p2 d_n_on_p2 s_n_on_p2 late_fall
+apair_n_on_p1 d_n_on_p1 s_n_on_p1 late_fall
+apair_n_on_p0 d_n_on_p0 s_n_on_p0 late_fall
+apair_p_on_n_n3 d_p_on_n_n3 s_p_on_n_n3 late_rise
+apair_p_on_n_n2 d_p_on_n_n2 s_p_on_n_n2 late_rise
+apair_p_on_n_n1 d_p_on_n_n1 s_p_on_n_n1 late_rise
+apair_p_on_n_n0 d_p_on_n_n0 s_p_on_n_n0 late_rise
+apair_n_on_n3 d_n_on_n3 s_n_on_n3 late_fall
+apair_n_on_n2 d_n_on_n2 s_n_on_n2 late_fall
+apair_n_on_n1 d_n_on_n1 s_n_on_n1 late_fall
+apair_n_on_n0 d_n_on_n0 s_n_on_n0 late_fall
 alead_track d_track s_track logic_lead
 alead_track_n d_track_n s_track_n logic_lead
 alead_top_reset_n d_top_reset_n s_top_reset_n logic_lead
+
 aout [
 + d_bias_on d_compare_on d_busy
-+ s_p_on_n_p7 s_p_on_n_p6 s_p_on_n_p5 s_p_on_n_p4 d_p_on_n_p3 d_p_on_n_p2 d_p_on_n_p1 d_p_on_n_p0
-+ s_n_on_p7 s_n_on_p6 s_n_on_p5 s_n_on_p4 d_n_on_p3 d_n_on_p2 d_n_on_p1 d_n_on_p0
-+ s_p_on_n_n7 s_p_on_n_n6 s_p_on_n_n5 s_p_on_n_n4 d_p_on_n_n3 d_p_on_n_n2 d_p_on_n_n1 d_p_on_n_n0
-+ s_n_on_n7 s_n_on_n6 s_n_on_n5 s_n_on_n4 d_n_on_n3 d_n_on_n2 d_n_on_n1 d_n_on_n0
++ s_p_on_n_p7 s_p_on_n_p6 s_p_on_n_p5 s_p_on_n_p4 s_p_on_n_p3 s_p_on_n_p2 s_p_on_n_p1 s_p_on_n_p0
++ s_n_on_p7 s_n_on_p6 s_n_on_p5 s_n_on_p4 s_n_on_p3 s_n_on_p2 s_n_on_p1 s_n_on_p0
++ s_p_on_n_n7 s_p_on_n_n6 s_p_on_n_n5 s_p_on_n_n4 s_p_on_n_n3 s_p_on_n_n2 s_p_on_n_n1 s_p_on_n_n0
++ s_n_on_n7 s_n_on_n6 s_n_on_n5 s_n_on_n4 s_n_on_n3 s_n_on_n2 s_n_on_n1 s_n_on_n0
 + d_term_p_on_n_p s_term_n_on_p d_term_p_on_n_n s_term_n_on_n s_track s_track_n s_top_reset_n d_valid
 + d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
 + ] [

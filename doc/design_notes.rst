@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first-cut converter was built, with its cause and the fix. Figures
-come from the schematic (cells with estimated wire loads) unless an entry says otherwise.
+Each entry is a failure met while the converter was built, with its cause and the fix. The entries
+from "Bias switch lowered the tail current" on were met while the triggered mode, the logic's power
+and the repairs of the signed-off design's review went in. Figures come from the schematic (cells
+with estimated wire loads, and the extracted array once it was drawn) unless an entry says
+otherwise.
 
 Logic outputs above bit 31 came back wrong
 ------------------------------------------
@@ -462,3 +465,357 @@ small (wn 0.3 um and 0.15 um), which delays both edges of the switch gates, and 
 40 ps lag is 0.239 ns there and 0.635 ns at 1.08 V, slow, -40 C. The switches close and open later by
 the same delay, so tracking keeps its length, and the tracking error at 1.08 V, slow, -40 C is
 0.016 LSB.
+
+Bias switch lowered the tail current
+------------------------------------
+
+The first cut of the preamp's bias switch put a 2 um PMOS in series with the 79 kohm bias
+resistor. It is about 1.2 kohm on at every corner (10 to 12 mV at the diode current), and the tail
+carried 1.0 to 1.4 % less current than the preamp without the switch. We kept the switch at 2 um,
+because a wider one leaks more into the pull-down in standby at 1.32 V, fast, 105 C, and shortened
+the resistor from 140 um to 138 um instead. A deck of the two preamps side by side, both inputs at
+0.65 V, gave the tail within 0.2 % of its old current at every corner (-0.16 % slow, +0.03 %
+typical, +0.20 % fast), and ``comparator_decision`` at 1.08 V, slow, -40 C reads 0.725 ns, against
+0.726 ns with the first cut. The preamp with the switch is within 1 % of its final current 4.6 ns after
+``bias_on`` rises at the slow corner, against the 35 ns from a registered start to the sampling
+instant.
+
+Gated comparator clock pulse too long
+-------------------------------------
+
+In the first cut of ``clock_gate`` only a 0.6 um PMOS pulls the NAND output up at the falling clock
+edge, against a stacked pair of 0.8 um NMOS at the rising edge. A deck of the gate driving the
+comparator's clock buffer and the comparator gave a gated pulse 26 ps longer than the bit clock's
+high time at 1.08 V, slow, -40 C (17 ps typical, 12 ps fast). With that PMOS at 1 um the gated pulse
+is 3.9 ps shorter at the slow corner, 0.7 ps typical and 2.3 ps fast, and the gate adds 0.11 ns to
+the comparator's clock at the slow corner. In the whole circuit (``adc``, first decision of the
+input set) the gated pulse is 3.7 ps short at the slow corner, 0.5 ps at typical and 2.2 ps at the
+fast corner.
+
+Common-mode taps slower than the start-up count
+-----------------------------------------------
+
+The start-up count of 50 periods was sized for a tap time constant of about 65 ns, from 16 kohm into
+the top tap's 1 pF and both top plates. The two taps are tied by one 4 kohm segment, so they settle
+together, with the mid tap's 1 pF and both mid nodes added. The ``adc`` run prints the slowest time
+constant of vcm_top from its levels at 400, 450 and 500 ns, during the count (``vcm_tau_ns``):
+95.7 ns at 1.08 V, slow, -40 C and 75.4 ns at typical. From the release of the reset to the first
+sampling instant a count of 50 gives 510 ns, which is 5.3 time constants at the slow corner, not
+the seven of the budget.
+
+For the crossings we ran a short deck of the converter core alone (the extracted array, the rest
+schematic), held in its tracking state from the supply ramp on, with the same three-level figure.
+It reads 95.7 ns at the slow corner, like the ``adc`` run, 91.2 ns at 1.08 V, slow, 105 C, 90.6 ns
+with fast devices and worst-case passives, 75.3 ns at typical and 62.8 ns at the fast corner. The
+slowest case is 1.32 V, slow, -40 C, where the reset switches conduct least and the approach is not
+quite exponential (159 ns between 400 and 500 ns, 102 ns between 500 and 600 ns).
+
+The count is now 70 periods on a 7-bit counter, so the first sampling instant comes 710 ns after
+the release of the reset, 7.4 time constants at 1.08 V, slow, -40 C and about 7 at 1.32 V, slow,
+-40 C. Every whole-circuit deck was re-timed by 200 ns, which lengthens each run by about 14 %.
+
+Tail current at the sampling instant follows the plate level
+------------------------------------------------------------
+
+The preamp's tail current at the sampling instant moves with the top plates' common mode, because
+the tail's output conductance gives about 1.1 % for every 10 mV of its drain level. In the
+``adc_extracted`` run at typical the tail carries 61.68 uA at the first sampling instant after the
+start-up count and 60.92 uA at the eighth, whose taps have not yet recovered from seven resets, so a
+single final current would have read 1.2 % where the bias had settled long before. The row takes
+the final current at each sampling instant from the replica preamp, whose bias is on throughout, at
+the same tail node voltage. The worst instant at typical then reads 0.09 %.
+
+Offset bench with the array took four times as long
+---------------------------------------------------
+
+To refer the comparator's offset to the input, the offset deck was first given the whole DAC core
+as the comparator's load, with the top plates driven through 100 ohm. Its operating point did not
+converge with the reset switches open, because the mid nodes then have no DC path, and ngspice fell
+back to a transient operating point of 10 s in each of the twelve bisection runs. With the reset
+switches closed for the operating point and opened at 0.2 ns, a sample still took 54 s against 8 s
+for the comparator alone, because the array brings about 300 transistors into every time step. The
+deck now runs twice (``.if`` on a parameter). The bisection runs on the comparator with a capacitor
+of the top node's size behind the 100 ohm drive, and one transient on the array gives the
+attenuation, 12 s a sample in all. The attenuation from the step (0.74808 at 1.08 V, slow, -40 C) agrees with
+an AC run of the same network to 1e-4.
+
+Spread of the sampling time constant depends on the levels before each step
+----------------------------------------------------------------------------
+
+The spread row was moved to both sides and the 9.8 ns tracking window with the old bench's 17 levels
+50 mV apart, each held 12 ns. It read 119.1 ps at 1.08 V, slow, -40 C, against 122.8 ps in the
+model's sampling run, which steps 9 levels 0.1 V apart after 20 ns. Held 20 ns and 40 ns, the
+17 levels read 117.9 ps and 117.0 ps. After each level jump, vcm_top recovers behind its 1 pF with a
+time constant of about 65 ns, and the last tens of microvolts of that recovery fall into the first
+moment of the next step. The drift is common to both top plates, so the converter's differential
+sample hardly sees it, but each side's measure does. The spread bench now takes the model's steps, so the row and the
+model read the same time constants.
+
+StrongARM noise from an operating point
+---------------------------------------
+
+A .noise run of the StrongARM with its clock high found no operating point in its integration
+phase. Left free, the latch settles with both diff nodes at 1.5 mV and the input pair carrying
+2.9 uA. With its outputs held at the supply, the input pair sits in triode with 60 mV across it.
+Neither is the pair that integrates the input. The StrongARM's share now comes from its response to
+short input pulses through one decision, weighted by the pair's gm at each time (``model_latch.sp``).
+
+The first tiles were 4 ps wide with a 5 ps time step. Their weights scattered by several percent of
+the step's weight from tile to tile, and together they held 1.17 times the step's weight, where the
+tiles should add up to the step. With 8 ps tiles and a 2 ps step they held 0.965 of it at 1.08 V,
+slow, -40 C, but 1.26 at 1.08 V, fast, 105 C, and still 1.23 with pulses ten times smaller, so the
+pulse's size was not the cause. Each disturbed run was compared with the undisturbed one, whose time
+steps differ, and at 50 mV the output difference there rises by several millivolts a picosecond.
+Each weight is now the difference of a pair of runs of opposite sign with the same breakpoints, read
+where the output difference reaches 10 mV, with a 1 ps step. The tiles then hold 1.02 of the step's
+weight at 1.08 V, fast, 105 C and 0.96 at the slow corner. There, a 0.5 ps step gives an estimate
+2 % below that of a 2 ps step.
+
+Sampling spread over its budget at the slow corner
+--------------------------------------------------
+
+Taken on both sides over the tracking window, the spread of the sampling time constant read
+122.8 ps at 1.08 V, slow, -40 C (N side, 747.6 ps at 0.2 V to 870.4 ps at 0.6 V), over the 120 ps
+row. Each attempt below was one ``tg_switch`` run at that corner, widths given per unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS
+     - PMOS
+     - Spread (ps)
+   * - 12 um, L 0.36 um (first cut)
+     - 17 um, L 0.18 um
+     - 122.8
+   * - 14 um
+     - 20 um
+     - 114.7
+   * - 16 um
+     - 17 um
+     - 113.9
+   * - 12 um
+     - 24 um
+     - 113.3
+   * - 16 um
+     - 24 um
+     - 109.2
+   * - 20 um
+     - 30 um
+     - 106.7
+   * - 12 um, L 0.26 um
+     - 17 um
+     - 129.9
+   * - 12 um, L 0.5 um
+     - 17 um
+     - 141.7
+   * - 12 um
+     - 17 um, L 0.13 um
+     - 136.6
+   * - 16 um, 4 um fingers
+     - 24 um, 6 um fingers
+     - 117.8
+
+Width buys less and less, because every TG's junctions sit on the input, whose 100 ohm source
+charges them, and on its own bottom plate, and their capacitance moves with the level. The TGs are
+now 16 um and 24 um a unit in 8 um and 12 um fingers (109.2 ps), and their gate buffers grew 1.375
+times. The spread rose at the corners where the devices are strong, from 63.6 ps to
+78.0 ps at typical and from 35.9 ps to 46.9 ps at 1.32 V, fast, 105 C, and the worst crossing is
+now slow devices with best-case passives (103.4 ps).
+
+The model saw drives while tracking that the logic never made
+---------------------------------------------------------------
+
+With the triggered mode's logic, the model counted 8 drives while tracking in the Verilator build and
+32 in the Icarus build on four ideal conversions. The TG gates of one falling edge reached the model
+before the driver gates of the same edge, in the simulator's own order, and each step through a short
+was counted. Those steps also started the tracking from the midpoint of the references. The model now
+takes the gates 1 ps after they move. The Verilator build also started with every flop at 0, so the
+first nanoseconds showed the TGs on with every driver on vrefn. The model is now built with
+``--x-initial-edge``, as the cosim library is, and the conversion testbench ignores the rising edge of
+``valid`` that this shows under the reset at time zero.
+
+valid stayed high in standby
+----------------------------
+
+The first clock root slept from the rising edge after a conversion that ended in standby, so the
+falling edge at which ``valid`` should fall never came, and the logic bench counted 362 failures.
+The branches now sleep only once ``valid`` is low, one period later.
+
+The clock tree builder delayed the switch gates by 0.5 ns
+---------------------------------------------------------
+
+With the falling-edge branch behind a NOR gate, the tree builder balanced the start flop, which
+the clock pin drives directly, against the gated branch with nine delay buffers, and the driver
+gates left the logic 1.58 ns after the clock edge at the slow Liberty corner.
+``-delay_buffer_derate 0`` did not stop it in this build. The tree builder now runs with
+``-no_insertion_delay`` on the clock-gated branches alone, and each NOR drives its clock pins
+directly.
+
+Synthesis buffered the ports behind a submodule
+-----------------------------------------------
+
+Flops placed in a small submodule drove their ports through a net of another name, so synthesis put
+a buffer in front of each port (0.14 ns at the slow corner), and the flow's buffer removal kept those
+whose flop also fed the logic. ``n_on_n[6]`` arrived 1.02 ns after the clock edge. The switch-gate
+flops are now placed in the top module, and the flow removes the netlist's buffers before the
+floorplan.
+
+The hold repair stopped on a protected buffer
+---------------------------------------------
+
+Buffers that kept the code logic's load off the driver gates were protected from the buffer
+removal, and the hold repair for the data register, whose clock comes through a clock gate, then
+stopped with RSZ-3009 when it tried to buffer the driver flop's output. The taps are now
+inverters, which the buffer removal leaves alone, so they need no protection, and the hold repair
+buffers the data paths behind them.
+
+A driver released after the reset switches closed
+-------------------------------------------------
+
+With the drivers and ``top_reset_n`` each straight from a flop, ``n_on_n[5]`` lagged
+``top_reset_n`` by 54 ps at F0 at the slow Liberty corner, against 40 ps, and the flow's hold repair
+did not mend a data check. ``top_reset_n`` now leaves its flop through two inverters, and the MSB
+drivers take two NOR gates of their group's latch, so that their clock is as early as the switch
+gates'. The driver now leads by 15 ps at the fast corner and 51 ps at the slow one.
+
+A weak clock gate put track_n at 1.26 ns
+----------------------------------------
+
+With ``sg13g2_nor2_1`` gates in the clock root, the switch gates' gate drove six clock pins with a
+0.56 ns slew, and ``track_n`` left the logic 1.26 ns after the clock edge at the slow Liberty
+corner. The root's gates are ``sg13g2_nor2_2``, and valid and the clock gates have a NOR of their own.
+
+A sine sample on a threshold
+----------------------------
+
+The power window's sine started at 0 mV, which is the 127/128 threshold, and the ideal comparator
+gave 127 against the bench's quantiser's 128. The sine is now half an LSB up, so that no sample
+falls on a threshold.
+
+The routed logic's power stays over its budget
+----------------------------------------------
+
+The flow reads each register at about 6.2 uW at 100 MHz from its clock pin alone, twice the
+Liberty's own energies. OpenSTA's ``report_power`` weights each conditional internal-power table of
+an input pin by its condition and then adds the unconditional table on top, so a flop's clock pin
+and a latch's gate pin are counted twice. With the switch-gate flops clocked on every edge the logic
+drew about 215 uW in continuous conversion (``logic_flow`` with three NOR branches and no gating
+beyond standby). Every figure below is from the ``logic_flow`` bench on the routed netlist, with
+the activity of the logic bench run on that netlist, at the typical Liberty corner.
+
+The first attempt clocked each group of switch-gate flops only at the edges at which it may change:
+the MSB drivers at F0 and from F2 to F6, the LSB drivers at F2 and from F6 to F0, and the other switch
+gates when any of them changes, each group behind a latch and a NOR gate. It drew 171.8 uW in
+continuous conversion and 7.9 uW in standby. The second split the drivers into four groups with
+exact enables, and drew 186.7 uW, because the two further latches and their enable logic cost more
+than the clock edges they saved. The third dropped the latch that times the TG opening at R2 and
+takes that edge from the LSB group's latch, and drew 168.0 uW. With the extra NOR gates that the
+output budget and the break-before-make check then needed, the logic draws 167.9 uW in continuous
+conversion, against 150 uW, and 7.9 uW in standby. Of the continuous figure, the 19 switch-gate
+flops take 97 uW, the four latches 17 uW and the five NOR gates of the clock root 10 uW.
+
+One NOR for the MSB group released the drivers late
+---------------------------------------------------
+
+With the P-side and N-side MSB flops on one NOR of their group's latch, so that the two flops of a
+driver shared a clock net, the NOR drove eight clock pins and their clock arrived 0.26 ns after the
+falling edge at the slow Liberty corner, against 0.14 ns for the switch gates' flops.
+``n_on_n[4]`` then lagged ``track_n`` by 131 ps at F0, against 40 ps, and the hold slack fell to
+-91 ps. The group's latch now drives two NORs again, but split by bit (7 and 6 on one, 5 and 4 on
+the other) rather than by side, so that each NOR drives four flops and the two flops of a driver
+still share a clock net.
+
+The two gates of an MSB driver stay more than 40 ps apart at the slow corner
+----------------------------------------------------------------------------
+
+The check that holds the two gates of one driver within 40 ps of each other, where both move, is
+in ``flow/driver_pairs.sdc``, which the flow's report reads after the design's constraints, so that
+the check has a figure of its own (``driver_pair_skew_ns``) and stays out of the hold slack. It is
+not met at the slow Liberty corner. Every figure below is the worst skew of that check, with the
+flow's 5 % derate, from ``flow/run.sh`` on the routed netlist.
+
+========================================================  =========  =========
+Logic                                                     slow (ps)  fast (ps)
+========================================================  =========  =========
+Two flops for every driver, one NOR for each side         136        59
+One flop for each LSB bit, both MSB sides on one NOR      121        51
+One NOR for each pair of MSB bits                         100        43
+Taps on the inverted outputs of both MSB flops of a bit   90         38
+========================================================  =========  =========
+
+The last row is the logic as it stands, which meets 40 ps at the fast corner (slack 1.6 ps) and
+misses it by 50 ps at the slow one. Two causes add up there.
+
+OpenSTA credits the common path of a data check only up to the clock pin of the launching flop, as
+a test netlist of one flop driving two ports showed, so the derate acts on the flop's own
+clock-to-output delay on both sides. At the slow corner that
+delay is 0.35 to 0.45 ns, and the derate alone makes 35 to 45 ps of skew, even for two ports on one
+net. The LSB drivers, whose two gates share a net, read 42 to 49 ps at the slow corner and under
+24 ps at the fast one.
+
+An MSB driver must be released in reset (``p_on_n`` at 1, ``n_on`` at 0), and the kit's flops reset
+to 0 only, so one of its gates comes from a true output and the other from an inverted one. The
+true output of ``sg13g2_dfrbp_1`` rises about 60 ps after the inverted one at the slow corner and
+falls with it, so no load on either balances both edges. Without the derate, the worst MSB pair is
+52 ps apart at the slow corner and 23 ps at the fast one (``n_on_n[6]`` behind ``p_on_n_n[6]``).
+The taps that the logic reads the code through sit on the inverted outputs, which tunes the pairs
+for the fast corner, where the derate leaves room for it.
+
+Only one order of the two gates eats the gate buffers' break-before-make gap: at a rising edge the
+NMOS gate (``n_on``) ahead of the PMOS gate (``p_on_n``), at a falling edge the PMOS gate ahead of
+the NMOS gate. The worst pair above (``n_on_n[6]`` 90 ps behind ``p_on_n_n[6]`` at a rising edge)
+lies the other way and only widens the gap, because ``p_on_n`` of an MSB driver comes from the
+flop's inverted output, which rises first. The check now takes each driver in the harmful order
+alone. Its worst figure is then 49 ps at the slow Liberty corner, which is the derate on one flop's
+clock-to-output delay for an LSB driver whose two gates share a net, and 23 ps at the fast one.
+
+The gap that the gate buffers give is narrowest for the single-unit drivers, whose light gates make
+both edges fast. With both buffer inputs switching together it reads 94 ps at 1.08 V, slow, -40 C,
+67 ps at 1.32 V, fast, 105 C and 50 ps at 1.08 V, fast, -40 C, against 152 ps, 97 ps and 83 ps for
+the 8-unit drivers. A first whole-converter run with 100 ps applied in the harmful order at the slow
+corner had a driver with both devices on for 0.32 ns in all. The budget is now about two thirds of
+the narrowest gap at each Liberty corner's end: 60 ps at the slow corner and 40 ps at the fast one.
+The whole converter is run with each budget applied at the d_cosim bridges in the harmful order,
+with the routed logic's delay and skew, and rows ``driver_overlap_routed_logic`` and
+``driver_overlap_routed_logic_fast`` hold the time with both devices of any driver on at 0 ns. Two
+goals hold the flow's figures within the budgets.
+
+Verilator refused the MSB registers on two clocks
+-------------------------------------------------
+
+With bits 7 and 6 of the MSB registers in one ``always_ff`` block and bits 5 and 4 in another, on
+the two MSB NORs, the cosim build stopped on ``MULTIDRIVEN``. Outside synthesis both NORs are the
+same signal, so the behavioural branch clocks the four bits in one block.
+
+One termination flop put track's edge at R2 at 0.997 ns
+-------------------------------------------------------
+
+With both termination gates on one flop, the placement moved the clock root, and ``track`` left the
+logic 0.997 ns after the rising edge at R2 at the slow Liberty corner, against 1 ns. The path runs
+from the clock pin through the root's OR gate, the LSB group's latch, ``track_hold`` and
+``track_gate``. The root's OR gate is now ``sg13g2_or2_2``, and ``track`` leaves 0.932 ns after the
+edge.
+
+A second latch for the MSB group saved nothing
+----------------------------------------------
+
+We clocked bits 5 and 4 behind a latch of their own, at F0, F2, F4, F5 and F6, and bits 7 and 6 at
+F0, F2, F3 and F4, which saves twelve flop clock edges each conversion. The logic drew 142.8 uW in
+continuous conversion against 142.5 uW without the latch, because the latch's gate pin sees every
+clock edge, and ``track`` left 1.010 ns after R2. The MSB group keeps one latch.
+
+The routed logic's power met its budget at the fourth attempt
+-------------------------------------------------------------
+
+An LSB driver's two gates are equal in every state, and its P side is the complement of its N
+side, so one flop now serves the four gates of an LSB bit, each output driving its side's two ports
+on one net. This needs no buffer: with ``SYNTH_INSBUF = 0`` synthesis leaves the shared net alone,
+and OpenROAD places and routes a net with two ports. Both termination gates likewise share one flop,
+and the result register's clock gate drives its eight flops without a tree. The logic has 33 flops
+(14 of them for the switch gates) and draws 144.15 uW in continuous conversion, against 150 uW, and
+7.90 uW in standby, against 10 uW. The goal of 100 uW is still missed. Of the continuous figure, the
+eight MSB flops take 43 uW, the four LSB flops 25 uW, the four latches 17 uW, the gates of the clock
+root 12 uW, the data register 9 uW and the start flop 6 uW. These figures are from the
+``logic_flow`` bench (``signoff sim`` at the typical corner), on the routed netlist with the
+activity of the logic bench run on it, at the typical Liberty corner. OpenSTA still counts each
+clock pin and latch gate twice, as the previous entry describes.

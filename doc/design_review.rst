@@ -32,8 +32,8 @@ bench of ``signoff/acabridge.toml``, and a row is one of its ``[[spec]]`` rows.
        a preset (P 1000, N 0111) while tracking, and the termination units sit at vrefn during
        conversion.
      - The ``adc`` run at typical returns exactly 3, 111, 112, 127, 128, 143, 144 and 252 (row
-       ``exact_codes_typical``) and prints the raw codes. The model part of the check (every error
-       at zero gives the ideal codes) comes with the model and is listed as pending.
+       ``exact_codes_typical``) and prints the raw codes. ``tests/test_model.py`` runs the model
+       with every error at zero on the input set and gets the ideal codes.
    * - DR3
      - With the LSB half sampling the input, +778 mV at 1.08 V, slow, -40 C drove a mid node to
        1.61 V, and the off mid switch leaked about 30 fC, which turned code 251 into 250.
@@ -208,3 +208,114 @@ four faults. A run named here is a bench of ``signoff/acabridge.toml`` unless th
      - Rows ``node_peak`` (every corner) and ``node_peak_low_supply_hot`` (1.08 V, fast, 105 C) on
        the ``adc`` run. Rows ``top_plate_drift_low_supply_hot`` and ``top_plate_drift_slow_hot`` on
        the ``cdac_drift`` run.
+
+Third and fourth reviews: the signed-off converter and the triggered mode
+-------------------------------------------------------------------------
+
+With every row of the specification met, the signed-off design was read again against the logs of
+a clean-clone CI run, with a few single-corner runs, by three reviewers side by side (the analog
+circuit, the model and its SNDR, the logic and its flow). The architecture then gained a triggered
+mode with standby and a start-up count, a budget for the logic's power, and a plan to draw the
+comparator and the switches, and a fourth review read it by hand. Ten faults held. A run named here
+is a bench of ``signoff/acabridge.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - With the reset released right after the supply ramp, the first three conversions at 1.08 V,
+       slow, -40 C read 63, 37 and 103 for inputs whose codes are 3, 3 and 111, because the
+       common-mode taps were still charging and the reset switches hardly conducted.
+     - high
+     - After the reset the logic runs a start-up count of 70 periods with the bias on and the plates
+       held, and takes no ``start`` and raises no ``valid`` until it ends. The taps' slowest time
+       constant, 95.7 ns at 1.08 V, slow, -40 C, sets the count at seven of them.
+     - Every whole-circuit deck releases the reset at the end of the supply ramp. Row
+       ``valid_codes_exact`` (``adc_extracted``, every corner) holds the raw code of every valid
+       conversion, the first after the reset included, at its ideal code. The ``adc`` run prints the
+       taps' time constant (``vcm_tau_ns``). The logic bench checks the count against its own
+       constant, and the planted fault ``startup_count_short`` is caught by ``logic_bench``.
+   * - DR14
+     - The offset rows stated the comparator's offset at the top plates, whose input is attenuated
+       to about 0.73 by the comparator's input and the extracted wiring, so the offset-sigma stretch
+       row read 3.96 mV where the converter's input sees about 5.2 mV.
+     - high
+     - The ``comparator_offset`` run measures the attenuation from the input to the top plates on
+       the extracted array in each sample and divides the comparator's offset by it.
+     - Rows ``offset``, ``offset_low_supply`` and ``offset_sigma_stretch`` print the referred
+       figure, and ``tests/test_referral.py`` refers a known offset through a known attenuation in
+       both directions. The stretch row is printed as missed and stands in the open items.
+   * - DR15
+     - The routed logic drew 513 uW at typical from gate-level activity, 2.7 times the analog half,
+       92 % of it in the clock.
+     - high
+     - The logic was redesigned: one flop's two outputs serve a cross-side pair, one flop serves the
+       four gates of an LSB bit, every register group is clocked only at the edges at which it can
+       change, and the mode and result registers sit behind the kit's clock gates.
+     - Rows ``logic_power_continuous`` (at most 150 uW, goal 100 uW), ``logic_power_standby`` (at
+       most 10 uW) and ``logic_gate_level`` (the self-checking bench on the routed netlist, no
+       failure), all from the ``logic_flow`` run.
+   * - DR16
+     - The spread row read the P side's bit 7 over a 5.8 ns window (113.8 ps), while both sides over
+       the tracking window read 122.8 ps at 1.08 V, slow, -40 C.
+     - medium
+     - The ``tg_switch`` run takes both sides over the whole tracking window with the model's own
+       steps, and the TGs grew to 16 um and 24 um a unit (109.2 ps there).
+     - Row ``tg_spread`` at every corner and in ``signoff/crossings.toml``, and the crossings table.
+   * - DR17
+     - The input common-mode range of 0.50 V to 0.70 V was qualified on the input set, and at
+       0.50 V one input of a full-scale signal sits at 0.10 V, outside the input range.
+     - medium
+     - The datasheet states the common-mode range together with the differential swing, so that each
+       input stays within 0.2 V to 1.0 V, and the node margin and the preamp headroom were run at
+       the corners of that region.
+     - The whole-circuit runs at full scale (±800 mV) at 0.60 V and at ±600 mV at 0.50 V and
+       0.70 V, at 1.08 V with fast devices at 105 C and with slow devices at -40 C (datasheet,
+       section Common mode).
+   * - DR18
+     - The start-up count pushes every continuous deck's first conversion about half a microsecond
+       later, past the old decks' reads, and lengthens every whole-circuit run.
+     - high
+     - Every whole-circuit deck releases the reset at the end of the ramp and runs through the count,
+       and the triggered sequence goes into ``adc_extracted`` rather than a new deck.
+     - The first valid code of every whole-circuit run, and the CI time recorded in the README.
+   * - DR19
+     - A driver's two gates are equal while it drives, so one flop's Q and QN on one driver would
+       short it, and the kit's clock gate costs 0.22 ns of the switch gates' 1 ns budget.
+     - high
+     - Each MSB driver keeps two flops, a flop's two outputs serve only a cross-side pair, and clock
+       gates sit only before registers that drive no switch gate. ``data``, ``valid`` and ``busy``
+       have an output budget of their own.
+     - Rows ``driver_overlap`` and ``drive_while_tracking`` on every whole-circuit run, with the
+       routed logic's delay, skew and skew within a driver in rows ``driver_overlap_routed_logic``
+       and ``driver_overlap_routed_logic_fast``, and the self-checking bench on the routed netlist.
+   * - DR20
+     - A 1 uW standby budget for the logic can't be met while the start flop and the clock gate see
+       the bit clock (about 6 uW at typical).
+     - medium
+     - The logic's standby budget is 10 uW at typical, and the analog half's standby current is
+       budgeted apart from it.
+     - Rows ``logic_power_standby`` (``logic_flow``), ``standby_current`` and
+       ``standby_current_fast_hot`` (``adc_extracted``).
+   * - DR21
+     - Referred to the input, the offset sigma of about 5.2 mV misses the 4 mV stretch row, and
+       layout can't lower a random offset.
+     - medium
+     - The stretch row is printed as missed at the referred figure. The comparator pair or the top
+       node's capacitance is resized before the comparator is drawn, with settling and drift held.
+     - Row ``offset_sigma_stretch`` at the referred figure, listed in the open items. The resizing
+       is not done in this change.
+   * - DR22
+     - Drawing the comparator and the switches would drop the wire loads on the nets between blocks,
+       and nothing would replace them.
+     - medium
+     - Loads on nets between blocks stay in the parents, re-estimated from a floor plan, and the
+       compensation comb is trimmed again if the mid nodes move.
+     - Not covered yet: the comparator and the switches are still schematics, and their layout is
+       the next work.
