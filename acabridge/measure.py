@@ -83,6 +83,14 @@ def conversion_energy_pj(levels, window_currents, standby_currents, window_ns):
     return excess * window_ns * 1e3
 
 
+def power_at_rate_uw(standby_uw, energy_pj, rate_msps):
+    """Mean power of conversions at a given rate: the standby power and the energy of each conversion
+    above it (1 pJ at 1 MS/s is 1 uW)."""
+    if standby_uw < 0 or energy_pj < 0 or rate_msps < 0:
+        raise MeasurementError(f"negative standby power, energy or rate: {standby_uw}, {energy_pj}, {rate_msps}")
+    return standby_uw + energy_pj * rate_msps
+
+
 def worst_decision(times_ns):
     """The slower of the comparator decisions for the two input polarities."""
     if len(times_ns) != 2 or any(time <= 0 for time in times_ns):

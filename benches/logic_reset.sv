@@ -93,11 +93,12 @@ module logic_reset;
     repeat (STARTUP_PERIODS + 10 * CONVERSIONS + 1) @(posedge clk);
     #1;
 
+    // A short run gives no figure, so that it fails as a run that could not check
     $display("samples = %0d", samples);
     $display("conversions = %0d", conversions);
+    if (conversions < CONVERSIONS) $fatal(1, "only %0d conversions after the release", conversions);
     $display("unknown_outputs = %0d", $countones(ever_unknown));
     if (ever_unknown != '0) $fatal(1, "%0d outputs were unknown", $countones(ever_unknown));
-    if (conversions < CONVERSIONS) $fatal(1, "only %0d conversions after the release", conversions);
     $finish;
   end
 

@@ -129,7 +129,14 @@ def plot_transfer(spec, out):
     save(figure, out / "transfer.png")
 
 
-# Power at typical, analog and reference from the whole circuit, logic from the flow
+def logic_figures(spec):
+    flows = sorted((spec / "logic_flow").glob("*/command.log"))
+    if len(flows) != 1:
+        raise PlotError(f"expected one logic_flow run under {spec}, found {len(flows)}")
+    return measure.read_values(flows[0].read_text())
+
+
+# Power at typical, analog and reference from the whole circuit, logic from its gate-level activity
 def plot_power(spec, out):
     adc = figures_of(spec / "adc" / "tt_1p20V_27C", "post.log")
     shares = {
@@ -138,10 +145,7 @@ def plot_power(spec, out):
         "vrefp": abs(adc["vrefp_power_uw"]),
         "vrefn": abs(adc["vrefn_power_uw"]),
     }
-    flows = sorted((spec / "logic_flow").glob("*/command.log"))
-    if len(flows) != 1:
-        raise PlotError(f"expected one logic_flow run under {spec}, found {len(flows)}")
-    shares["SAR logic\n(flow)"] = measure.read_values(flows[0].read_text())["logic_power_uw"]
+    shares["SAR logic\n(gate level)"] = logic_figures(spec)["logic_power_continuous_uw"]
     if any(value is None for value in shares.values()):
         raise PlotError("a power share is missing from the runs")
 
@@ -157,6 +161,34 @@ def plot_power(spec, out):
     save(figure, out / "power.png")
 
 
+# Total power against the rate of triggered conversions at typical, computed from the measured energy
+# of one triggered conversion and the standby power of the analog half, the references and the logic
+def plot_power_rate(spec, out):
+    triggered = figures_of(spec / "adc_extracted" / "tt_1p20V_27C", "post.log")
+    logic = logic_figures(spec)
+    continuous = figures_of(spec / "adc" / "tt_1p20V_27C", "post.log")
+    conversions_msps = 10.0
+    logic_energy_pj = (logic["logic_power_continuous_uw"] - logic["logic_power_standby_uw"]) / conversions_msps
+    standby_uw = triggered["standby_power_uw"] + logic["logic_power_standby_uw"]
+    energy_pj = triggered["triggered_energy_pj"] + logic_energy_pj
+    rates = numpy.linspace(0, conversions_msps, 101)
+    totals = [measure.power_at_rate_uw(standby_uw, energy_pj, rate) for rate in rates]
+    measured = continuous["power_uw"] + logic["logic_power_continuous_uw"]
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(rates, totals, color="tab:blue", label="triggered, computed")
+    axes.plot([conversions_msps], [measured], "o", color="tab:red", label="start held high, measured")
+    axes.set_xlim(0, conversions_msps)
+    axes.set_ylim(0, max(max(totals), measured) * 1.1)
+    axes.set_xlabel("Conversion rate (MS/s)")
+    axes.set_ylabel("Total power (uW)")
+    axes.set_title(f"Typical, 1.2 V, 27 C: {standby_uw:.1f} uW in standby and {energy_pj:.1f} pJ a conversion",
+                   fontsize=9)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(linewidth=0.3)
+    save(figure, out / "power_rate.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
@@ -168,6 +200,7 @@ def main(argv):
         plot_linearity(table, out)
         plot_transfer(spec, out)
         plot_power(spec, out)
+        plot_power_rate(spec, out)
     except (PlotError, KeyError, measure.MeasurementError, spectrum.SpectrumError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -244,3 +244,17 @@ def test_conversion_energy_scales_with_the_window():
 def test_conversion_energy_with_missing_sources_or_no_window_fails(levels, during, standing, window):
     with pytest.raises(measure.MeasurementError):
         measure.conversion_energy_pj(levels, during, standing, window)
+
+
+# power at a conversion rate
+
+def test_power_at_rate_adds_the_energy_of_each_conversion():
+    assert measure.power_at_rate_uw(15.0, 35.0, 0) == pytest.approx(15.0)
+    assert measure.power_at_rate_uw(15.0, 35.0, 1.0) == pytest.approx(50.0)
+    assert measure.power_at_rate_uw(15.0, 35.0, 10.0) == pytest.approx(365.0)
+
+
+@pytest.mark.parametrize("standby, energy, rate", [(-1.0, 35.0, 1.0), (15.0, -35.0, 1.0), (15.0, 35.0, -1.0)])
+def test_power_at_rate_with_a_negative_input_fails(standby, energy, rate):
+    with pytest.raises(measure.MeasurementError):
+        measure.power_at_rate_uw(standby, energy, rate)

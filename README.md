@@ -121,10 +121,24 @@ tail's saturation voltage (the tail runs at gm/ID of about 21). Its ceiling come
 switches, whose gate and n-well sit at VDD while they are off. A plate moves up to 0.35 V above its
 reset level on the MSB trial, and within about 60 mV of VDD the off switch starts to conduct and the
 sampled charge drifts (2.3 LSB at 1.08 V, fast, 105 C with the first cut's 0.85 V). At 0.65 V the
-plates sit at 0.62 to 0.64 V on average at the decisions, and at 0.60 V in the first conversion
-after power-up, while the divider's decoupling is still charging. That first conversion sets the
-preamp headroom at the slow corner, 110 mV (a plate at 0.598 V less 0.415 V for the pair and 0.073 V
-for the tail). The highest top or mid node stays at least 123 mV below VDD at every corner.
+plates sit at 0.63 to 0.65 V at the decisions once the start-up count has let the taps settle.
+
+Each input must stay within 0.2 V to 1.0 V, so a full-scale input (±800 mV differential) needs an
+input common mode of 0.60 V, the mean of the references. A smaller signal allows the common mode to
+move as long as half the differential swing plus the common mode's distance from 0.60 V stays within
+0.4 V, for example ±600 mV at 0.50 V or 0.70 V. The whole converter was run at the corners of that
+region (`signoff sim` of the `adc` bench at commit b7507e9 with `--at input_cm`, `input0` and
+`input7`, every block but the extracted array as its schematic):
+
+| Input common mode, swing | Node margin, 1.08 V, fast, 105 C | Node margin, slow | Preamp headroom, slow |
+|---|---|---|---|
+| 0.50 V, ±600 mV | 101.9 mV | 85.0 mV | 204.8 mV |
+| 0.60 V, ±800 mV | 103.2 mV | 86.0 mV | 139.8 mV |
+| 0.70 V, ±600 mV | 119.9 mV | 114.2 mV | 74.8 mV |
+
+Every run is within the node-peak row (at least 60 mV) and the headroom budget (at least 50 mV), and
+each returned the codes of its inputs (0 and 255 at full scale, 31 or 32 and 224 at ±600 mV, whose
+levels sit on a threshold).
 
 ## Layout
 
@@ -148,27 +162,50 @@ corner (`cdac_extracted` in the CI run above). The array is about 27,300 um2.
 
 ## Interface
 
-The analog core (`cells/adc_core.spice`) takes the SAR logic's gate signals and returns the
-comparator's decision. The logic (`rtl/sar_logic.sv`) runs on the 100 MHz bit clock and gives one
-result every ten clock periods.
+The analog core (`cells/adc_core.spice`) takes the SAR logic's gate signals and its two enables, and
+returns the comparator's decision. The logic (`rtl/sar_logic.sv`) runs on the 100 MHz bit clock.
 
 | Port | Direction | Meaning |
 |---|---|---|
-| `vinp`, `vinn` | in | differential input, 0.2 V to 1.0 V on each side, common mode 0.6 V |
+| `vinp`, `vinn` | in | differential input, 0.2 V to 1.0 V on each side, common mode 0.6 V at full scale |
 | `vrefp`, `vrefn` | in | references, 1.0 V and 0.2 V |
 | `clk` | in | bit clock, 100 MHz |
 | `rst_n` | in | logic reset, active low, released away from a falling clock edge |
+| `start` | in | registered at a rising edge: convert, and keep converting while it stays high |
 | `vdd`, `vdd_tg`, `vss` | supply | 1.08 V to 1.32 V; `vdd_tg` feeds only the TG gate buffers |
 | `data[7:0]` | out | result, straight binary, updated at the falling edge that ends a conversion |
 | `valid` | out | high for one clock period after `data` updates |
+| `busy` | out | high from the registered `start` to the falling edge at which `data` updates, and through the start-up count |
 
-The conversion runs as follows. At the falling edge F0 the MSB and termination drivers release, and
+Inside the core, `bias_on` switches the preamp's bias branch (a PMOS in series with its resistor and
+an NMOS that pulls the bias node to vss) and `compare_on` passes the bit clock to the comparator
+through the `clock_gate` cell (a NAND and an inverter). Both come from the logic.
+
+A conversion runs as follows. At the falling edge F0 the MSB and termination drivers release, and
 one buffer delay later the TGs and the top and mid reset switches close. The reset switches open at
 F1, the sampling instant, and the TGs at the next rising edge. At F2 the MSB trial is applied, the
 comparator decides on each rising edge from R3 on, and each falling edge registers one bit and applies
 the next trial. The input is sampled on the 15 MSB units and the termination unit of each side, while
 the LSB half holds a preset (1000 on the P side, 0111 on the N side), so the thresholds fall at
 (code - 128) x 6.25 mV.
+
+## Modes
+
+After `rst_n` is released the logic runs a start-up count of 70 bit periods with the preamp's bias on
+and the plates held on the common-mode taps, so that the taps charge to their levels. The taps'
+slowest time constant is 95.7 ns at 1.08 V, slow, -40 C, and the first sampling instant comes 710 ns
+after the release, 7.4 time constants later. During the count the logic takes no `start` and raises
+no `valid`, and `busy` is high.
+
+| Mode | Entered | What runs | Timing |
+|---|---|---|---|
+| continuous | `start` high at the end of a conversion or of the count | everything | one result every 10 periods (10 MS/s), exactly as before the mode was added |
+| triggered | `start` registered high in standby | the bias at once, the comparator clock from the sampling instant | sampling instant at the 4th falling edge after the registered `start` (35 ns for the bias to settle), `data` at the 13th |
+| standby | `start` low at the falling edge that ends a conversion, or at the end of the count | the divider and the `start` flop and clock root of the logic | the plates sit on the taps in the tracking state of phase 0, with the bias and the comparator clock off |
+
+The divider stays on in standby, because its 1 pF taps would take several hundred nanoseconds to
+recover, so a triggered conversion needs no new start-up count. A `start` held high for one rising
+edge gives one conversion, and a `start` held high gives conversions back to back.
 
 ## Using it
 
