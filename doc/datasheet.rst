@@ -9,16 +9,18 @@ after extraction. A resistively loaded NMOS preamplifier and a StrongARM latch w
 compare the two top plates, and synchronous SAR logic sets one bit per period of a 100 MHz bit clock,
 so a conversion takes ten periods. Full scale is 1.6 V differential between references of 1.0 V and
 0.2 V, one LSB is 6.25 mV, and the output is straight binary with the 127/128 transition at 0 V.
-The converter needs no trim, and every figure below is before trim.
+A ``start`` pin gives conversions on demand or back to back, and between conversions the converter
+stands by with its preamplifier and comparator clock off. The converter needs no trim, and every
+figure below is before trim.
 
 .. code-block:: text
 
     vinp ──TG──┐                             ┌─────────── comparator ───────────┐
                ├── cdac_p (MSB, term) ─ top_p ─ preamp ─ strongarm ─ sr_latch ──┼── comp ──┐
-    vinn ──TG──┤   cdac_n  bridge, LSB  top_n                 ▲ clk_cmp         │          │
+    vinn ──TG──┤   cdac_n  bridge, LSB  top_n        ▲ bias_on    ▲ clock_gate      │          │
                │       ▲ drivers on vrefp and vrefn     ▲ top and mid reset switches       ▼
-               │       └──────── gate buffers ◄──────────────────── sar_logic ◄── clk, rst_n
-    vrefp, vrefn ── vcm_divider (vcm_top 0.65 V, vcm_mid 0.60 V)   data[7:0], valid ──►
+               │       └──────── gate buffers ◄──────────────── sar_logic ◄── clk, rst_n, start
+    vrefp, vrefn ── vcm_divider (vcm_top 0.65 V, vcm_mid 0.60 V)   data[7:0], valid, busy ──►
 
 Pins
 ----
@@ -42,14 +44,23 @@ Pins
      - bit clock, 100 MHz, 50 % duty
    * - ``rst_n``
      - in
-     - reset of the SAR logic, active low. Release it between a rising and a falling edge, and the
-       next falling edge is the sampling instant of the first conversion
+     - reset of the SAR logic, active low. Release it between a rising and a falling edge. The
+       start-up count of 70 periods follows, and the first sampling instant is the 71st falling
+       edge after the release
+   * - ``start``
+     - in
+     - registered at a rising edge. High: convert, and keep converting back to back while it stays
+       high. Low at the end of a conversion: stand by
    * - ``data[7:0]``
      - out
      - result, straight binary, updated at the falling edge F0 that ends a conversion
    * - ``valid``
      - out
      - high for one clock period from the edge at which ``data`` updates
+   * - ``busy``
+     - out
+     - high from the registered ``start`` to the falling edge at which ``data`` updates, and through
+       the start-up count
    * - ``vdd``
      - supply
      - 1.08 V to 1.32 V, for the comparator, the switch gate buffers and the logic
@@ -107,7 +118,7 @@ Operating conditions
      -
      - 1.0
      - V
-   * - Input common mode
+   * - Input common mode (full scale at 0.60 V only, see Common mode)
      - 0.50
      - 0.60
      - 0.70
@@ -141,44 +152,39 @@ its off PMOS reset switch on, which leaks the sampled charge at 105 C.
 The input common mode moves the plates too, because the bottom plates are sampled at the input
 level and then switched to the references, whose mean on the MSB half is 0.575 V. A higher input
 common mode lowers the plates at every decision and eats the preamplifier's headroom. A lower one
-raises them toward the supply. The whole converter was run on the input set at the corners that
-bound each side of the window (``signoff sim`` of ``adc`` at the slow corner with ``--at input_cm``,
-and at the fast corner with ``--at vdd=1.08``, every block but the extracted array as its schematic).
-These runs are of commit b566999, before the first stages of the switch gate buffers were made
-small, which moves no node level. The row at 0.60 V is the CI run named under the electrical
-characteristics.
+raises them toward the supply.
+
+Each input must stay within 0.2 V to 1.0 V, so a full-scale input (±800 mV differential) needs an
+input common mode of 0.60 V. A smaller signal allows the common mode to move as long as half the
+differential swing plus the common mode's distance from 0.60 V stays within 0.4 V, for example
+±600 mV at 0.50 V or at 0.70 V. The whole converter was run at the corners of that region
+(``signoff sim`` of the ``adc`` bench at commit b7507e9 with ``--at input_cm``, ``input0`` and
+``input7``, the extracted array and every other block as its schematic), at the two corners that
+bound each side of the window:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 28 25 25
+   :widths: 24 28 24 24
 
-   * - Input common mode
-     - Corner
-     - Preamp headroom (at least 50 mV)
-     - Node margin below VDD (at least 60 mV)
-   * - 0.50 V
-     - fast devices, 1.08 V, 105 C
-     -
-     - 65.9 mV
-   * - 0.55 V
-     - fast devices, 1.08 V, 105 C
-     -
-     - 101 mV
-   * - 0.60 V
-     - slow, and fast at 1.08 V (CI run)
-     - 110 mV (slow)
-     - 128 mV (fast at 1.08 V)
-   * - 0.65 V
-     - slow, 1.08 V, -40 C
-     - 81.3 mV
-     - 125 mV
-   * - 0.70 V
-     - slow, 1.08 V, -40 C
-     - 52.7 mV
-     - 126 mV
+   * - Input common mode, swing
+     - Node margin below VDD, 1.08 V, fast, 105 C (at least 60 mV)
+     - Node margin, slow, 1.08 V, -40 C
+     - Preamp headroom, slow (at least 50 mV)
+   * - 0.50 V, ±600 mV
+     - 101.9 mV
+     - 85.0 mV
+     - 204.8 mV
+   * - 0.60 V, ±800 mV
+     - 103.2 mV
+     - 86.0 mV
+     - 139.8 mV
+   * - 0.70 V, ±600 mV
+     - 119.9 mV
+     - 114.2 mV
+     - 74.8 mV
 
-Every one of these runs returned the ideal codes of the input set. The input common mode must
-therefore stay between 0.50 V and 0.70 V, and the design is centred on 0.60 V, the mean of the
+Every one of these runs returned the codes of its inputs (0 and 255 at full scale, 31 or 32 and 224
+at ±600 mV, whose levels sit on a threshold). The design is centred on 0.60 V, the mean of the
 references.
 
 Timing of one conversion
@@ -217,10 +223,51 @@ later, and a new result appears every 100 ns. The drivers release at F0 before t
 switches close, because the gate buffers of the TGs and switches have one more stage than the
 drivers'. The whole-circuit run measures that break-before-make gap at every corner.
 
+Start-up, triggered conversions and standby
+-------------------------------------------
+
+After ``rst_n`` is released the logic runs a start-up count of 70 periods with the preamplifier's bias
+on and the plates held on the common-mode taps. The taps settle with a time constant of 95.7 ns at
+1.08 V, slow, -40 C (75 ns at typical, 63 ns fast), so the first sampling instant, 710 ns after the
+release, comes 7.4 time constants later. During the count the logic takes no ``start`` and raises no
+``valid``, and ``busy`` is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 28 30
+
+   * - Mode
+     - Entered
+     - What runs
+     - Timing
+   * - continuous
+     - ``start`` high at the end of a conversion or of the count
+     - everything
+     - one result every 10 periods (10 MS/s), as in the table above
+   * - triggered
+     - ``start`` registered high in standby
+     - the bias at once, the comparator clock from the sampling instant on
+     - sampling instant F1 at the 4th falling edge after the registered ``start``, ``data`` and
+       ``valid`` at the 13th
+   * - standby
+     - ``start`` low at the F0 that ends a conversion, or at the end of the count
+     - the common-mode divider, and the ``start`` register and clock root of the logic
+     - the tracking state of phase 0: drivers of the MSB half released, TGs on, reset switches
+       closed, LSB half on its preset
+
+In standby the preamplifier's bias branch is open (a PMOS between the supply and the bias resistor)
+and its bias node is pulled to vss, so the tail carries only leakage, and the comparator's clock is
+stopped low by ``clock_gate``, a NAND and an inverter in front of its clock buffer. The divider stays
+on, because its 1 pF taps would need several hundred nanoseconds to recover, so a triggered
+conversion needs no new start-up count. When ``start`` is registered, ``bias_on`` rises at once and
+the tail is within 1 % of its final current 4.6 ns later at the slow corner, well before the sampling
+instant 35 ns later. ``compare_on`` changes only at falling edges, while the bit clock is low, so the
+comparator sees whole pulses only (a gated pulse is within 4 ps of the bit clock's high time).
+
 Electrical characteristics
 --------------------------
 
-Every figure comes from one ``.ci/run`` of commit 29125ec on a clean clone, which ran ``signoff run``
+Every figure comes from one ``.ci/run`` of commit b7507e9 on a clean clone, which ran ``signoff run``
 on each configuration, unless its row names another run. Minimum and maximum are over the three
 locked corners, typical is the typical corner. The source column says what was simulated:
 *extracted* is the whole circuit or the CDAC with the array extracted from its layout (Magic,
@@ -249,41 +296,41 @@ from block runs at the same corner.
      - 10
      -
      - MS/s
-     -
+     - start held high; triggered conversions take 13 periods from the registered start
    * - Full scale, differential
      -
      - 1.6
      -
      - V
      - vrefp - vrefn on each side
-   * - SNDR, -0.5 dBFS at 4.978 MHz, worst of five seeds
-     - 48.91
-     - 49.15
-     - 49.15
+   * - SNDR, -0.5 dBFS at 4.978 MHz, worst of 20 seeds
+     - 48.93
+     - 48.98
+     - 49.03
      - dB
-     - model, ``model``; the minimum is the slow corner, 49.10 dB at fast
+     - model, ``model``; the minimum is the slow corner, and 48.70 dB at 1.08 V, fast, 105 C
    * - SFDR, same input
-     - 61.6
-     - 64.0
-     - 67.0
+     - 62.5
+     - 62.7
+     - 65.8
      - dB
      - model, ``model``
    * - ENOB, same input
      - 7.83
-     - 7.87
-     - 7.87
+     - 7.84
+     - 7.85
      - bit
      - model, ``model``
    * - DNL, every code
-     - -0.07
+     - -0.095
      -
-     - 0.08
+     - 0.097
      - LSB
-     - model, ``make linearity`` at each corner on the same clone, seed 1; no missing code
+     - model, ``make linearity`` at each corner on the same commit, seed 1; no missing code
    * - INL, every code, end-point line
-     - -0.09
+     - -0.080
      -
-     - 0.10
+     - 0.100
      - LSB
      - model, ``make linearity`` as above
    * - Code error on the input set, offset removed
@@ -291,7 +338,8 @@ from block runs at the same corner.
      - 0
      - 0
      - LSB
-     - extracted, ``adc_extracted``; the raw codes are the ideal ones at every corner
+     - extracted, ``adc`` and ``adc_extracted``; the raw codes are the ideal ones at every corner,
+       the first after the start-up count and the one after a standby included
    * - Bridge-boundary step error, no mismatch
      - 0.010
      - 0.014
@@ -304,95 +352,140 @@ from block runs at the same corner.
      - 0.17
      - LSB
      - extracted, ``cdac_steps`` (sample 13)
-   * - Offset, \|mean\| + 3 sigma, 30 samples
+   * - Offset referred to the input, \|mean\| + 3 sigma, 30 samples
      -
-     - 12.0
-     - 12.3
+     - 15.9
+     - 15.9
      - mV
-     - schematic, ``comparator_offset`` at typical and at slow. Referred to the input through the
-       top-plate wiring, about 16 % more
-   * - Offset sigma, 30 samples
+     - schematic comparator, attenuation from the extracted array, ``comparator_offset`` at typical
+       and at slow (15.8 mV)
+   * - Offset sigma referred to the input, 30 samples
      -
-     - 3.96
+     - 5.24
      -
      - mV
-     - schematic, ``comparator_offset``
+     - as above; 3.84 mV at the comparator, over the 4 mV stretch row
+   * - Attenuation from the input to the top plates
+     - 0.715
+     - 0.732
+     - 0.748
+     -
+     - extracted array, ``comparator_offset``; the comparator's offset and noise count
+       1/attenuation times at the input
    * - Comparator decision, 3.1 mV
      - 0.30
      - 0.42
-     - 0.72
+     - 0.73
      - ns
      - schematic, ``comparator_decision``
-   * - Comparator input noise, estimate
-     - 0.24
-     - 0.27
-     - 0.32
+   * - Comparator input noise at the top plates, estimate
+     - 0.25
+     - 0.29
+     - 0.34
      - mV rms
-     - schematic ``.noise``, in the ``model`` bench; the StrongARM's share is left out
+     - schematic ``.noise`` of the preamplifier and the StrongARM's response to input pulses, in
+       the ``model`` bench
+   * - The same, referred to the input
+     - 0.34
+     - 0.40
+     - 0.48
+     - mV rms
+     - as above, divided by the attenuation
    * - Sampling time constant, 0.2 V to 1.0 V, source included
-     - 503
-     - 587 to 650
-     - 860
+     - 549
+     - 624 to 702
+     - 884
      - ps
      - extracted, ``model`` block run
-   * - Spread of the sampling time constant, 0.2 V to 1.0 V
-     - 35
-     - 62
-     - 114
+   * - Spread of the sampling time constant, 0.2 V to 1.0 V, both sides
+     - 47
+     - 78
+     - 109
      - ps
-     - schematic, ``tg_switch``
+     - extracted, ``tg_switch``
    * - Sampled capacitance, each side (16 units)
      - 553
      - 613
      - 673
      - fF
      - the unit's capacitance at each corner, from the ``model`` block run
-   * - Analog and reference power
-     - 140
-     - 189
-     - 260
+   * - Analog and reference power, continuous
+     - 149
+     - 202
+     - 279
      - uW
      - extracted, ``adc``
-   * - SAR logic power, typical Liberty corner, ``comp`` toggling in half the periods
+   * - Analog supply current in standby (vdd, vdd_tg)
      -
-     - 491
+     - 0.017
+     - 1.39
+     - uA
+     - extracted, ``adc_extracted``; the divider's 12.7 uA flows from the references
+   * - Analog and reference energy of a triggered conversion above standby
+     - 15.1
+     - 21.2
+     - 29.9
+     - pJ
+     - extracted, ``adc_extracted``, from the registered start to 5 ns after the F0 that ends it
+   * - Preamplifier tail at the sampling instant, off its final current
+     -
+     - 0.09
+     - 0.13
+     - %
+     - extracted, ``adc_extracted``, every conversion
+   * - Start-up time, release of the reset to the first sampling instant
+     -
+     - 710
+     -
+     - ns
+     - 70 periods of the start-up count
+   * - SAR logic power, typical Liberty corner, continuous
+     -
+     - 144
      -
      - uW
-     - OpenROAD flow, ``logic_flow``
+     - routed netlist, gate-level activity, ``logic_flow``
+   * - SAR logic power, typical Liberty corner, standby
+     -
+     - 7.9
+     -
+     - uW
+     - as above
    * - Break-before-make at F0
-     - 0.279
-     - 0.419
-     - 0.672
+     - 0.344
+     - 0.458
+     - 0.673
      - ns
-     - extracted, ``adc``; 0.239 ns at fast and 0.635 ns at slow with the routed logic's 1 ns delay and
-       40 ps skew at the bridges
+     - extracted, ``adc``; 0.264 ns at fast and 0.578 ns at slow with the routed logic's 1 ns
+       delay, 40 ps skew and skew within a driver at the bridges
    * - Highest top or mid node below VDD
-     - 123
-     - 239
-     - 368
+     - 94.6
+     - 234
+     - 356
      - mV
-     - extracted, ``adc``; 128 mV at 1.08 V, fast, 105 C
+     - extracted, ``adc``; 111 mV at 1.08 V, fast, 105 C
    * - Preamplifier headroom at a decision, 1.08 V, slow, -40 C
-     - 110
+     - 140
      -
      -
      - mV
      - extracted, ``adc``
    * - CDAC array area
      -
-     - 27,300
+     - 27,271
      -
      - um2
      - layout
    * - SAR logic cell area
      -
-     - 4,012
+     - 3,271
      -
      - um2
      - OpenROAD flow, ``logic_flow``
 
-No row of the specification is unmet. The converter's own rows, from the architecture's budgets and
-the design review's cases, are in the README with their figures.
+Every binding row of the specification is met. The offset-sigma stretch row is missed once the
+offset is referred to the input, and stands in the open items. The converter's own rows, from the
+architecture's budgets and the design review's cases, are in the README with their figures.
 
 Power and figure of merit
 -------------------------
@@ -400,12 +493,26 @@ Power and figure of merit
 .. image:: power.png
    :width: 640
 
-At the typical corner the analog half and the references draw 188.8 uW: 109.3 uW from ``vdd`` (the
-comparator with its bias, the driver and reset-switch gate buffers and the clock buffer), 24.8 uW from
-``vdd_tg`` (the TG gate buffers), 45.6 uW from ``vrefp``, and 9.1 uW that ``vrefn`` sinks. The routed
-SAR logic draws 491 uW in the flow's power report, most of it the clock energy of its 49 registers.
-With the model's ENOB of 7.87 bit at typical, the Walden figure of merit P / (2^ENOB x 10 MS/s) is
-81 fJ per conversion step for the analog half and the references alone, and 290 fJ with the logic.
+At the typical corner and 10 MS/s the analog half and the references draw 201.6 uW: 111.4 uW from
+``vdd`` (the comparator with its bias, the driver and reset-switch gate buffers and the clock buffer),
+34.2 uW from ``vdd_tg`` (the TG gate buffers), 46.6 uW from ``vrefp``, and 9.4 uW that ``vrefn``
+sinks. The routed SAR logic draws 144.2 uW, from OpenSTA's power of the routed netlist with the
+activity of the self-checking bench run on it. OpenSTA adds a clock pin's unconditional
+internal-power table to its conditional ones, so each flop and latch counts about twice its Liberty
+clock energy, and that figure is high by that much. With the model's ENOB of 7.84 bit at typical,
+the Walden figure of merit P / (2^ENOB x 10 MS/s) is 88 fJ per conversion step for the analog half
+and the references alone, and 151 fJ with the logic.
+
+In standby the analog supplies draw 0.017 uA, the common-mode divider 15.3 uW from the references and
+the logic 7.9 uW, 23.2 uW in all. A triggered conversion takes 21.2 pJ from the analog supplies and
+the references above the standby, and the logic about 13.6 pJ (its continuous power less its standby
+power, over one conversion), so triggered conversions at a rate f draw about 23.2 uW + 34.8 pJ x f,
+up to 7.7 MS/s, one conversion every 13 periods. The curve below is computed from those measured
+figures, not simulated at each rate. The point at 10 MS/s is the measured power with ``start`` held
+high (345.7 uW), which needs no wake-up between conversions.
+
+.. image:: power_rate.png
+   :width: 640
 
 Behavioural model
 -----------------
@@ -441,16 +548,18 @@ drawn array:
    * - Sampling time constant tau(v)
      - a transient of the 100 ohm source, the TGs and the CDAC together at each level
    * - Comparator offset
-     - a bisection of the comparator at the plate level, nominal sample
+     - a bisection of the comparator at the plate level, nominal sample, at the top plates
    * - Comparator noise
      - ``.noise`` of the comparator with its StrongARM precharging, the preamplifier's integrated
-       output noise over its low-frequency gain. This is an estimate: ngspice has no periodic noise
-       analysis, and the StrongARM's own noise, which the preamplifier's gain divides, is left out
+       output noise over its low-frequency gain, and the StrongARM's share from its response to short
+       input pulses through one decision, weighted by its input pair's channel noise and divided by
+       the preamplifier's gain, added in power. This is an estimate: ngspice has no periodic noise
+       analysis
    * - Decision time
      - the comparator at 3.1 mV
 
-The model converts a -0.5 dBFS sine at 4.978 MHz (bin 2039 of 4096, coherent) with five fixed seeds of
-mismatch and noise, and the worst seed's SNDR is the figure. With every error at zero the model returns
+The model converts a -0.5 dBFS sine at 4.978 MHz (bin 2039 of 4096, coherent) with twenty fixed seeds
+of mismatch and noise, and the worst seed's SNDR is the figure. With every error at zero the model returns
 the ideal codes of the input set, and its SNDR is 49.5 dB, the quantisation limit at -0.5 dBFS. On the
 input set with mismatch and noise off, the model and the whole circuit give the same codes at every
 corner (row ``model_agreement``, within 1 LSB).
@@ -458,12 +567,17 @@ corner (row ``model_agreement``, within 1 LSB).
 SAR logic
 ---------
 
-The SAR logic (``rtl/sar_logic.sv``) is a falling-edge phase counter with one register for every switch
-gate, so no gate can glitch between two registered states, and one rising-edge register that opens
-the TGs at R2. It is placed and routed by the stock OpenROAD flow on sg13g2_stdcell (``flow/run.sh``)
-and timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 %
-derate. Every time counts from the ``clk`` pin, because the comparator and the DAC see the bit clock
-there too.
+The SAR logic (``rtl/sar_logic.sv``) keeps the trial code in the flops that drive the DAC, so the phase
+of a conversion is read from them, and a small control register runs the start-up count, the standby
+and the wake-up wait. One flop's two outputs serve a cross-side pair of gates (``p_on_n_p[i]`` with
+``n_on_n[i]``, ``n_on_p[i]`` with ``p_on_n_n[i]``), which are complements in every state, and one flop
+serves the four gates of an LSB bit, whose two gates on each side are always equal. Every register
+group is clocked only at the edges at which it may change, through a latch and a NOR gate at the clock
+root, and the control and result registers sit behind the kit's clock gates. In standby only the
+``start`` register and the clock root see the bit clock. The logic is placed and routed by the stock
+OpenROAD flow on sg13g2_stdcell (``flow/run.sh``) and timed at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate. Every time counts from the ``clk`` pin, because the
+comparator and the DAC see the bit clock there too.
 
 .. list-table::
    :header-rows: 1
@@ -474,49 +588,59 @@ there too.
      - Origin
    * - Latest arrival of ``comp`` after a rising edge
      - 3.0 ns
-     - the specification's comparator decision limit (the design decides in 0.72 ns at 1.08 V, slow,
+     - the specification's comparator decision limit (the design decides in 0.73 ns at 1.08 V, slow,
        -40 C)
-   * - Earliest arrival of ``comp``
-     - 0 ns
-     - the SR latch holds the last decision until the edge
-   * - Latest output, from the clock edge
+   * - Latest switch-gate output, from the clock edge
      - 1.0 ns
      - 4 ns of DAC settling, counted from the logic's output edge, inside the 5 ns low half
+   * - Latest ``data``, ``valid`` and ``busy``, from the clock edge
+     - 3.0 ns
+     - the half period less 2 ns for the microcontroller's pads and setup
+   * - Latest ``bias_on`` and ``compare_on``, from the clock edge
+     - 4.0 ns
+     - the half period less 1 ns for the enable's buffer and the clock gate's input
    * - Lag of a driver gate behind a TG or reset-switch gate at F0
      - 0.04 ns
-     - the break-before-make gap, at least 0.1 ns, which is 0.24 ns at 1.32 V, fast, 105 C with this lag
+     - the break-before-make gap, at least 0.1 ns
+   * - Lead of the gate that turns a driver's device on over the gate that turns its other device off
+     - 0.06 ns slow, 0.04 ns fast
+     - the gate buffers' own gap, at least 94 ps and 67 ps for the single-unit drivers
 
 The routed logic, from the ``logic_flow`` run of the CI run named above:
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 60 40
 
    * - Figure
-     - Slow corner
-     - Fast corner
-   * - Worst setup slack
-     - 0.090 ns
-     - 0.61 ns
-   * - Worst hold slack
-     - 0.006 ns
-     - 0.026 ns
-   * - Latest output after the clock edge
-     - 0.910 ns
-     - 0.394 ns
-   * - Largest lag of a driver gate behind a switch gate
-     - 0.034 ns
-     - 0.015 ns
+     - Value
+   * - Worst setup slack, both corners
+     - 0.000 ns (a clock-gate latch borrows time)
+   * - Worst hold slack, both corners (the driver-to-switch skew check)
+     - 0.055 ns
+   * - Worst register-to-register hold slack
+     - 0.087 ns
+   * - Latest switch-gate output, slow and fast
+     - 0.932 ns and 0.407 ns
+   * - Latest ``data``, ``valid``, ``busy`` and enable output
+     - 1.525 ns
+   * - Lag of a driver gate behind a switch gate, slow and fast
+     - -0.047 ns and -0.015 ns (the drivers lead)
+   * - Lead within a driver, slow and fast
+     - 0.049 ns and 0.023 ns
    * - Routing violations
      - 0
+   * - Registers
+     - 33 flops, 4 latches and 2 clock gates
+   * - Power at the typical Liberty corner, continuous and standby
+     - 144.2 uW and 7.9 uW
+   * - Self-checking bench on the routed netlist (780 conversions), failed checks
      - 0
 
-The logic has 49 registers (synthesis merges the two gates of each driver, which are equal), 4,012 um2
-of cells on a 143 um x 143 um die. The hold repair put one buffer on ``top_reset_n`` to keep the driver
-gates within 0.04 ns of it. Whole-circuit runs with every logic output 1 ns after its clock edge and
-the driver gates a further 40 ps late return the ideal codes at 1.08 V, slow, -40 C and keep the
-break-before-make gap above 0.1 ns at the slow and fast corners (rows ``codes_routed_logic``,
-``release_gap_routed_logic`` and ``release_gap_routed_logic_fast``).
+Whole-circuit runs with every logic output 1 ns after its clock edge, the driver gates a further
+40 ps late and the two gates of each driver 60 ps apart in the order that eats the gate buffers' gap
+return the ideal codes at 1.08 V, slow, -40 C, keep the break-before-make gap above 0.1 ns at the
+slow and fast corners (40 ps apart there) and never have both devices of a driver on.
 
 Curves
 ------
@@ -525,7 +649,7 @@ The curves are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``
 of the CI run named above, and the DNL and INL from ``make linearity`` at the slow corner on the same
 clone.
 
-The model's output spectrum at the worst corner (slow, 1.08 V, -40 C), worst of the five seeds. The
+The model's output spectrum at the worst corner (slow, 1.08 V, -40 C), worst of the twenty seeds. The
 third harmonic, which the sampling time constant's spread over the input range sets, is the largest
 spur.
 
@@ -546,6 +670,8 @@ the ideal codes at every corner.
 .. image:: transfer.png
    :width: 720
 
+Total power against the rate of triggered conversions is under Power and figure of merit.
+
 The drawn CDAC array: 10 x 10 cap_cmim units of 5 um x 5 um, the 64 active units in the 8 x 8 core in
 common centroid and a ring of 36 dummies, with the two Metal5 trim combs of the bridge compensation.
 
@@ -555,13 +681,17 @@ common centroid and a ring of 36 dummies, with the two Metal5 trim combs of the 
 Limitations
 -----------
 
-- The comparator noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis
-  and its devices are silent in a transient. It holds the preamplifier's noise and leaves out the
-  StrongARM's, which the preamplifier's gain of about 4.4 to 5.7 divides. In the model with every
-  other error at zero, 0.5 mV rms of comparator noise costs 0.36 dB of SNDR.
+- The comparator noise is an estimate from ``.noise`` and from the StrongARM's response to input
+  pulses, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+- The offset sigma referred to the input, 5.24 mV at typical, misses the specification's 4 mV stretch
+  row. The comparator pair or the top node's capacitance is to be resized before the comparator is
+  drawn.
 - The model's top node has one linear wiring capacitance, so it gives the top plates' large swings on
   the MSB trial about 2 % off. The codes do not depend on it, because every decision is taken with the
   plates near their reset level, and the bit weights are fitted there.
-- The SAR logic's power is the flow's estimate at the typical Liberty corner with ``comp`` toggling in
-  half the clock periods. It was not simulated.
+- The SAR logic's power comes from a zero-delay gate-level simulation, so glitches are not counted,
+  and OpenSTA counts each flop's and latch's clock energy about twice. The 100 uW goal for continuous
+  conversion is missed.
 - The logic flow extracts one set of parasitics for both Liberty corners.
+- Only the CDAC array is drawn. The comparator, the switches and the clock gate are schematics with
+  estimated wire loads.

@@ -171,14 +171,17 @@ def plot_power_rate(spec, out):
     logic_energy_pj = (logic["logic_power_continuous_uw"] - logic["logic_power_standby_uw"]) / conversions_msps
     standby_uw = triggered["standby_power_uw"] + logic["logic_power_standby_uw"]
     energy_pj = triggered["triggered_energy_pj"] + logic_energy_pj
-    rates = numpy.linspace(0, conversions_msps, 101)
+    # a conversion from standby takes 13 periods from the registered start, and a faster rate keeps
+    # start high, which runs back to back without the wake-up
+    triggered_msps = conversions_msps * 10 / 13
+    rates = numpy.linspace(0, triggered_msps, 101)
     totals = [measure.power_at_rate_uw(standby_uw, energy_pj, rate) for rate in rates]
     measured = continuous["power_uw"] + logic["logic_power_continuous_uw"]
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(rates, totals, color="tab:blue", label="triggered, computed")
     axes.plot([conversions_msps], [measured], "o", color="tab:red", label="start held high, measured")
-    axes.set_xlim(0, conversions_msps)
+    axes.set_xlim(0, conversions_msps * 1.04)
     axes.set_ylim(0, max(max(totals), measured) * 1.1)
     axes.set_xlabel("Conversion rate (MS/s)")
     axes.set_ylabel("Total power (uW)")

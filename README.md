@@ -6,28 +6,29 @@ MSB half of a 4+4 split-array capacitor DAC. A compensation capacitor across the
 bridge-boundary steps true, a resistively loaded NMOS preamplifier and a StrongARM latch with an SR
 latch compare the two top plates, and synchronous SAR logic sets one bit per cycle of a 100 MHz bit
 clock. Full scale is 1.6 V differential between references of 1.0 V and 0.2 V, so one LSB is 6.25 mV,
-and the output is straight binary. The capacitor array is drawn, and every bench simulates its
-extracted netlist.
+and the output is straight binary. A `start` pin gives conversions on demand or back to back, and
+between conversions the converter stands by with its preamplifier and comparator clock off. The
+capacitor array is drawn, and every bench simulates its extracted netlist.
 
 ```
  vinp ──TG──┐                             ┌─────────── comparator ───────────┐
             ├── cdac_p (MSB, term) ─ top_p ─ preamp ─ strongarm ─ sr_latch ──┼── comp ──┐
- vinn ──TG──┤   cdac_n  bridge, LSB  top_n                 ▲ clk_cmp         │          │
+ vinn ──TG──┤   cdac_n  bridge, LSB  top_n        ▲ bias_on    ▲ clock_gate      │          │
             │       ▲ drivers on vrefp and vrefn     ▲ top and mid reset switches       ▼
-            │       └──────── gate buffers ◄──────────────────── sar_logic ◄── clk, rst_n
- vrefp, vrefn ── vcm_divider (vcm_top 0.65 V, vcm_mid 0.60 V)   data[7:0], valid ──►
+            │       └──────── gate buffers ◄──────────────── sar_logic ◄── clk, rst_n, start
+ vrefp, vrefn ── vcm_divider (vcm_top 0.65 V, vcm_mid 0.60 V)   data[7:0], valid, busy ──►
 ```
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 29125ec on a clean clone, which ran `signoff run`
-on the three configurations in `signoff/`, and all three ended in `SIGNOFF PASS`. The CDAC array is its
-extracted layout (Magic, capacitance only) in every bench, and every other block is its schematic,
-with junction areas and estimated wire loads. The SNDR comes from the behavioural model, with its
-parameters from block runs at the same corner. The worst value over the locked corners is given, with
-the corner that gave it: typical is 1.2 V, 27 C, slow is 1.08 V, -40 C with worst-case passives, fast
-is 1.32 V, 105 C with best-case passives. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has
-minimum, typical and maximum of each figure and the curves.
+Every figure below comes from one `.ci/run` of commit b7507e9 on a clean clone, which ran `signoff run`
+on the three configurations in `signoff/`. The CDAC array is its extracted layout (Magic, capacitance
+only) in every bench, and every other block is its schematic, with junction areas and estimated wire
+loads. The SNDR comes from the behavioural model, with its parameters from block runs at the same
+corner. The worst value over the locked corners is given, with the corner that gave it: typical is
+1.2 V, 27 C, slow is 1.08 V, -40 C with worst-case passives, fast is 1.32 V, 105 C with best-case
+passives. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has minimum, typical and maximum of
+each figure and the curves.
 
 | Row of the specification | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -36,24 +37,25 @@ minimum, typical and maximum of each figure and the curves.
 | Codes with the extracted CDAC | at most 1 LSB | 0 LSB, the ideal codes at every corner | all three | `adc_extracted` |
 | Bridge-boundary step, extracted | at most 0.25 LSB | 0.026 LSB | slow | `cdac_extracted` |
 | Bridge-boundary step, 30 mismatch samples | at most 0.5 LSB | 0.17 LSB | slow, sample 13 | `cdac_steps` |
-| ADC offset, \|mean\| + 3 sigma, 30 samples | at most 25 mV | 12.0 mV | typical | `comparator_offset` |
-| Comparator decision, 3.1 mV | at most 3 ns | 0.72 ns | slow | `comparator_decision` |
-| SNDR near Nyquist, model | at least 46 dB | 48.91 dB (worst of five seeds; SFDR 61.6 dB, ENOB 7.83 bit) | slow | `model` |
-| Analog and reference power | at most 400 uW | 189 uW, of which TG gate buffers 25 uW | typical | `adc` |
+| ADC offset referred to the input, \|mean\| + 3 sigma, 30 samples | at most 25 mV | 15.9 mV | typical | `comparator_offset` |
+| Comparator decision, 3.1 mV | at most 3 ns | 0.73 ns | slow | `comparator_decision` |
+| SNDR near Nyquist, model | at least 46 dB | 48.93 dB (worst of 20 seeds; SFDR 62.5 dB, ENOB 7.83 bit) | slow | `model` |
+| Analog and reference power | at most 400 uW | 202 uW, of which TG gate buffers 34 uW | typical | `adc` |
 | Model agreement on the input set | at most 1 LSB | 0 LSB | all three | `model_agreement` |
-| Logic bench around the model, failed checks | 0 | 0 (547 conversions, 6165 gate states) | | `logic_bench` |
+| Logic bench around the model, failed checks | 0 | 0 (780 conversions, 19,637 gate states) | | `logic_bench` |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | `logic_reset` |
-| Setup slack of the routed logic, 5 % derate | at least 0 ns | 0.090 ns | slow Liberty corner | `logic_flow` |
-| Hold slack of the routed logic, 5 % derate | at least 0 ns | 0.006 ns | slow Liberty corner | `logic_flow` |
+| Setup slack of the routed logic, 5 % derate | at least 0 ns | 0.000 ns (a clock-gate latch borrows time) | slow Liberty corner | `logic_flow` |
+| Hold slack of the routed logic, 5 % derate (the driver-to-switch skew check; register to register 0.087 ns) | at least 0 ns | 0.055 ns | | `logic_flow` |
 | Routing violations | 0 | 0 | | `logic_flow` |
-| SNDR (stretch) | at least 48 dB | 48.91 dB | slow | `model` |
-| Offset sigma (stretch) | at most 4 mV | 3.96 mV | typical | `comparator_offset` |
+| SNDR (stretch) | at least 48 dB | 48.93 dB | slow | `model` |
+| Offset sigma referred to the input (stretch) | at most 4 mV | 5.24 mV, missed (3.84 mV at the comparator) | typical | `comparator_offset` |
 
-Every row of the specification is met, so `signoff/pending` lists nothing, and none needed the
-record of three attempts that a row out of reach would carry. `signoff run --release`, run on each
-configuration in the clean clone of commit 4281330 after its CI run, ended in `SIGNOFF PASS` for
-`cdac`, `acabridge` and `crossings`, with the same checks passed as in CI: the whole specification
-stands for a release.
+Every binding row of the specification is met. The stretch row on the offset sigma is missed once the
+offset is referred to the input: the top plates pass the input to the comparator attenuated to 0.73
+at typical (0.75 slow, 0.71 fast), because about 185 fF of comparator input and extracted wiring sit
+on each top node beside the 16 sampled units, so the comparator's offset and noise count 1.37 times
+at the input. It stands in `signoff/pending`, and the comparator pair or the top node's capacitance is
+resized before the comparator is drawn.
 
 The converter's own rows hold the architecture's budgets, the design review's cases and the crossed
 corners that the locked corners leave out:
@@ -61,55 +63,67 @@ corners that the locked corners leave out:
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Raw codes off ideal, typical | 0 | 0 | typical | `adc` |
-| Bit weights against binary | at most 25 % | 2.5 % | typical | `adc` |
-| Driver with both devices on | 0 ns | 0 ns | all three | `adc` |
-| MSB or termination driver on while tracking | 0 ns | 0 ns | all three | `adc` |
-| Break-before-make at F0 | at least 0.1 ns | 0.279 ns | fast | `adc` |
-| Raw codes off ideal with the routed logic's delay (1 ns) and skew (40 ps) at the bridges | 0 | 0 | slow | `adc` |
-| Break-before-make with the routed logic's delay and skew | at least 0.1 ns | 0.635 ns | slow | `adc` |
-| The same, fast | at least 0.1 ns | 0.239 ns | fast | `adc` |
-| Top and mid node peak below VDD | at least 60 mV | 123 mV | slow | `adc` |
-| The same at 1.08 V, fast, 105 C | at least 60 mV | 128 mV | fast at 1.08 V | `adc` |
-| Preamp headroom at a decision | at least 50 mV | 110 mV | slow | `adc` |
-| Sampling time-constant spread, 0.2 V to 1.0 V | at most 120 ps | 114 ps | slow | `tg_switch` |
-| DAC settling 4 ns after a driver edge | at most 0.1 LSB | 0.012 LSB | typical | `cdac_settling` |
-| The same at 1.08 V, slow, 105 C | at most 0.1 LSB | 0.021 LSB | slow at 105 C | `cdac_settling` |
-| Top-plate sampling error at F1 | at most 0.1 LSB | 0.036 LSB | fast | `cdac_tracking` |
-| The same at 1.32 V, slow, -40 C | at most 0.1 LSB | 0.006 LSB | slow at 1.32 V | `cdac_tracking` |
-| Top-plate drift over a 40 ns MSB trial | at most 0.05 LSB | 0.009 LSB | fast | `cdac_drift` |
-| The same at 1.08 V, fast, 105 C | at most 0.05 LSB | 0.026 LSB | fast at 1.08 V | `cdac_drift` |
-| The same at 1.08 V, slow, 105 C | at most 0.05 LSB | 0.004 LSB | slow at 105 C | `cdac_drift` |
-| The same at 1.32 V, slow, -40 C | at most 0.05 LSB | 0.0005 LSB | slow at 1.32 V | `cdac_drift` |
-| ADC offset, \|mean\| + 3 sigma, 30 samples, slow | at most 25 mV | 12.3 mV | slow | `comparator_offset` |
+| Raw codes off ideal, every valid conversion, reset at the end of the ramp and after a standby | 0 | 0 (11 conversions) | all three | `adc_extracted` |
+| Analog supply current in standby (vdd, vdd_tg) | at most 1 uA | 0.017 uA | typical | `adc_extracted` |
+| The same at 1.32 V, fast, 105 C | at most 10 uA | 1.39 uA | fast | `adc_extracted` |
+| Preamp tail at the sampling instant, off its final current | at most 1 % | 0.13 % | slow | `adc_extracted` |
+| Bit weights against binary | at most 25 % | 2.6 % | typical | `adc` |
+| Driver with both devices on, continuous and over standby and wake | 0 ns | 0 ns | all three | `adc`, `adc_extracted` |
+| MSB or termination driver on while tracking, the same | 0 ns | 0 ns | all three | `adc`, `adc_extracted` |
+| Break-before-make at F0, every F0 including the one into standby | at least 0.1 ns | 0.344 ns | fast | `adc`, `adc_extracted` |
+| Raw codes off ideal with the routed logic's delay (1 ns), skew (40 ps) and skew within a driver (60 ps) at the bridges | 0 | 0 | slow | `adc` |
+| Break-before-make with the same | at least 0.1 ns | 0.578 ns | slow | `adc` |
+| Driver with both devices on, the same | 0 ns | 0 ns | slow | `adc` |
+| Break-before-make with 1 ns, 40 ps and 40 ps, fast | at least 0.1 ns | 0.264 ns | fast | `adc` |
+| Driver with both devices on, the same, fast | 0 ns | 0 ns | fast | `adc` |
+| Top and mid node peak below VDD | at least 60 mV | 94.6 mV | slow | `adc` |
+| The same at 1.08 V, fast, 105 C | at least 60 mV | 111 mV | fast at 1.08 V | `adc` |
+| Preamp headroom at a decision | at least 50 mV | 140 mV | slow | `adc` |
+| Sampling time-constant spread, 0.2 V to 1.0 V, both sides over the tracking window | at most 120 ps | 109 ps | slow | `tg_switch` |
+| DAC settling 4 ns after a driver edge | at most 0.1 LSB | 0.013 LSB | typical | `cdac_settling` |
+| The same at 1.08 V, slow, 105 C | at most 0.1 LSB | 0.023 LSB | slow at 105 C | `cdac_settling` |
+| Top-plate sampling error at F1 | at most 0.1 LSB | 0.035 LSB | fast | `cdac_tracking` |
+| The same at 1.32 V, slow, -40 C | at most 0.1 LSB | 0.009 LSB | slow at 1.32 V | `cdac_tracking` |
+| Top-plate drift over a 40 ns MSB trial | at most 0.05 LSB | 0.010 LSB | fast | `cdac_drift` |
+| The same at 1.08 V, fast, 105 C | at most 0.05 LSB | 0.027 LSB | fast at 1.08 V | `cdac_drift` |
+| The same at 1.08 V, slow, 105 C | at most 0.05 LSB | 0.005 LSB | slow at 105 C | `cdac_drift` |
+| The same at 1.32 V, slow, -40 C | at most 0.05 LSB | 0.0009 LSB | slow at 1.32 V | `cdac_drift` |
+| ADC offset referred to the input, \|mean\| + 3 sigma, 30 samples, slow | at most 25 mV | 15.8 mV | slow | `comparator_offset` |
+| SNDR near Nyquist at 1.08 V, fast, 105 C, model | at least 46 dB | 48.70 dB | fast at 1.08 V | `model` |
+| Routed logic's power, continuous conversion, gate-level activity | at most 150 uW (goal 100 uW) | 144.2 uW, goal missed | typical Liberty corner | `logic_flow` |
+| Routed logic's power in standby | at most 10 uW | 7.9 uW | typical Liberty corner | `logic_flow` |
+| Self-checking bench on the routed netlist, failed checks | 0 | 0 | | `logic_flow` |
 
-Two goals hold the flow's figures within the budgets that the routed-logic rows apply at the bridges:
-its latest output is 0.910 ns after the clock edge (at most 1 ns) and a driver gate lags a switch gate
-by 0.034 ns at most (at most 0.04 ns). The planted faults, a shorted preamp bias (`decision_time`), a
-TG NMOS typed ten times too long (`sndr`, 42.9 dB at the slow corner), swapped bridge routes in the
-layout (LVS), a termination driver released one edge late (`logic_bench`) and `valid` left out of the
-reset (`logic_reset`), were each caught.
+Four goals hold the flow's figures within the budgets that the routed-logic rows apply at the
+bridges: its latest switch-gate output is 0.932 ns after the clock edge (at most 1 ns), a releasing
+driver gate leads the switch gates by 15 ps (a lag of at most 40 ps), and within a driver the gate that
+turns a device on leads the one that turns the other device off by 49 ps at the slow Liberty corner
+(at most 60 ps) and 23 ps at the fast one (at most 40 ps). The goal of 100 uW on the logic's power in
+continuous conversion is missed and stands in `signoff/pending`: its four attempts are in the design
+notes. Note that OpenSTA's `report_power` adds a clock pin's unconditional internal-power table to its
+conditional ones, so every flop and latch of the routed logic counts about twice its Liberty clock
+energy, and the figure is high by that much. The planted faults, a shorted preamp bias
+(`decision_time`), a TG NMOS typed ten times too long (`sndr`, 42.1 dB at the slow corner in a copy), swapped
+bridge routes in the layout (LVS), a termination driver released one edge late (`logic_bench`), `valid`
+left out of the reset (`logic_reset`) and a start-up count of 5 in place of 70 (`logic_bench`), are
+each caught.
 
 The passive crossings (slow devices with best-case resistors and capacitors, fast devices with
 worst-case ones) are corners of `signoff/crossings.toml`, whose seven short rows were all met in the
-same run, the closest being a time-constant spread of 108 ps (slow devices, best-case passives) and an
-offset of 12.6 mV over 30 samples. The drawn array's own configuration, `signoff/cdac.toml`, passed
-DRC, LVS and extraction, and its worst bit line couples 0.011 fF to a top node beyond its units' own
-plate fringe, against 0.1 fF. Each supply and temperature crossing of every short bench is in
-[doc/crossings.rst](doc/crossings.rst), from one `make crossings`, all within their rows.
+same run, the closest being a time-constant spread of 103.6 ps (slow devices, best-case
+passives) and an offset of 16.8 mV (referred to the input) over 30 samples. The drawn array's own configuration,
+`signoff/cdac.toml`, passed DRC, LVS and extraction, and its worst bit line couples 0.011 fF to a top
+node beyond its units' own plate fringe, against 0.1 fF. Each supply and temperature crossing of every
+short bench is in [doc/crossings.rst](doc/crossings.rst), from one `make crossings`, all within their
+rows.
 
-The comparator sees the DAC through about 100 fF of extracted wiring on each top node, so its input
-is about 14 % smaller than the top-plate charge alone would give. The thresholds do not move, because
-the input and the DAC share that attenuation, but the comparator's offset and noise count about 16 %
-more at the converter's input than the comparator rows state.
-
-One whole-circuit run with the extracted array (`adc`, about 1 us of transient with the logic in
-d_cosim) takes about 5 to 6 minutes of one core in CI, which runs twelve such runs (`adc`,
-`adc_extracted`, `model_agreement` and the routed-logic rows). The model bench takes about 1.5 minutes
-at each corner and the logic flow about 2 minutes. The whole CI run (`.ci/run` on a clean clone with
-an empty HOME, set-up included) took 15 minutes 49 seconds on 8 cores with nothing else on the
-machine, of which `make test` took 949 s. A second clean-clone run, of commit 4281330 (documents, the
-redrawn crossings table and the print of an empty open-items list since), gave the same table of
-figures and the same three `SIGNOFF PASS` verdicts in 16 minutes 7 seconds (CI took 967 s).
+One `adc` run (1.6 us of transient, the start-up count and eight conversions, with the logic in
+d_cosim) takes about 10 to 12 minutes of one core in CI, and one `adc_extracted` run (2.3 us, with the
+standby and the triggered conversions) about 14 minutes. CI runs twelve whole-circuit runs (`adc`,
+`adc_extracted`, `model_agreement` and the routed-logic rows). The model bench takes about 2.5 minutes
+at each corner, and the logic flow with its gate-level run and power read-back about 3.5 minutes. The
+whole CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 34 minutes on 8
+cores with nothing else on the machine, of which `make test` took 2042 s.
 
 ## Common mode
 
@@ -207,6 +221,34 @@ The divider stays on in standby, because its 1 pF taps would take several hundre
 recover, so a triggered conversion needs no new start-up count. A `start` held high for one rising
 edge gives one conversion, and a `start` held high gives conversions back to back.
 
+## Power
+
+At typical (1.2 V, 27 C), from the CI run named under Results. The analog half and the references
+come from the whole circuit with the extracted array (`adc` for continuous conversion, the standby and
+the triggered conversion of `adc_extracted`), and the logic from OpenSTA's power of the routed netlist
+with the activity of the self-checking bench run on it (`logic_flow`).
+
+| Share | Continuous, 10 MS/s | Standby |
+|---|---|---|
+| `vdd`: comparator, drivers' and switches' gate buffers, bias | 111.4 uW | 0.01 uW |
+| `vdd_tg`: TG gate buffers | 34.2 uW | 0.01 uW |
+| `vrefp` and `vrefn`: DAC charge and the common-mode divider | 55.9 uW | 15.3 uW |
+| Analog half and references | 201.6 uW | 15.3 uW |
+| SAR logic, gate-level activity | 144.2 uW | 7.9 uW |
+| Total | 345.7 uW | 23.2 uW |
+
+A triggered conversion takes 21.2 pJ from the analog supplies and the references above their standby
+draw (the bias wakes 3.5 periods before the sampling instant), and the logic about 13.6 pJ, the
+difference between its continuous and standby power over one conversion. The total power of
+triggered conversions at a rate f is therefore about 23.2 uW + 34.8 pJ x f, 58 uW at 1 MS/s, up to
+7.7 MS/s (one conversion every 13 periods). Above that, `start` held high gives 10 MS/s at 345.7 uW.
+This curve is computed from those measured figures, not simulated at each rate:
+
+![Total power against the rate of triggered conversions](doc/power_rate.png)
+
+With the model's ENOB of 7.84 bit at typical, the Walden figure of merit P / (2^ENOB x 10 MS/s) is
+88 fJ per step for the analog half and references alone and 151 fJ per step with the logic.
+
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
@@ -235,10 +277,10 @@ Other targets:
 | `make plot` | redraws `doc/cdac_layout.png` (it needs `$PYTHON_EXE` with the klayout module) |
 | `make model` | builds the behavioural model with the SAR logic, with Verilator (`build/model/convert`, which the benches run) and Icarus (`build/model/convert.vvp`, for the unit tests) |
 | `make linearity LINEARITY_CORNER=ss_1p08V_m40C` | the model's DNL and INL over every code at one corner, from its block runs there, into `build/linearity/CORNER/dnl_inl.csv` |
-| `make flow` | the SAR logic through the stock OpenROAD flow into `build/flow`, with its slack, routing, area and power |
-| `make reset-test` | the Icarus reset test of the SAR logic |
+| `make flow` | the SAR logic through the stock OpenROAD flow into `build/flow`, with its slack, routing and area, the logic bench on the routed netlist, and the power from that run's activity |
+| `make reset-test` | the Icarus reset test of the SAR logic, which stops with an error on any unknown output |
 | `make datasheet-plots` | redraws the datasheet's curves from a finished `signoff run` and `make linearity` |
-| `make crossings` | the short benches at every supply, temperature and passive crossing (outside CI, about 4 minutes on 7 cores) |
+| `make crossings` | the short benches at every supply, temperature and passive crossing (outside CI, about 10 minutes on 7 cores) |
 | `make tables`, `make cosim` | the sizing tables, and the d_cosim library |
 
 `signoff sim signoff/acabridge.toml BENCH --corner CORNER` runs one bench at one corner.
@@ -247,12 +289,12 @@ Other targets:
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block. `comparator.spice`, `dac_core.spice` (the CDAC with its switches, drivers and gate buffers) and `adc_core.spice` are parents, included by the decks. `cdac.spice` holds the array's units alone, the LVS schematic of the drawn array |
+| `cells/` | one SPICE subcircuit per block, `clock_gate.spice` for the comparator's gated clock among them. `comparator.spice`, `dac_core.spice` (the CDAC with its switches, drivers and gate buffers) and `adc_core.spice` are parents, included by the decks. `cdac.spice` holds the array's units alone, the LVS schematic of the drawn array |
 | `layout/` | `cdac.py`, the gdstk script of the array, and `plot.py`, which draws its picture |
 | `rtl/sar_logic.sv` | the SAR logic, and `sar_logic_cosim.sv`, its d_cosim wrapper |
 | `model/` | the real-number model of the analog half (`acabridge_model.sv`), its conversion testbench with the SAR logic (`convert_tb.sv`) and the wiring that it shares with the logic bench (`converter.svh`) |
-| `flow/` | the OpenROAD flow of the SAR logic: `run.sh`, its settings (`config.mk` and three Tcl hooks), the SDC and the Tcl that reads the results back |
-| `benches/` | ngspice testbenches, one per figure group, the model's block decks (`model_*.sp`), the logic bench (`logic_bench.sv`) and the reset test (`logic_reset.sv`) |
+| `flow/` | the OpenROAD flow of the SAR logic: `run.sh` (the flow, the logic bench on the routed netlist and the power read-back), its settings (`config.mk` and its Tcl hooks), the SDC with the check within each driver (`driver_pairs.sdc`), and the Tcl that reads the timing (`report.tcl`) and the power (`power.tcl`) back |
+| `benches/` | ngspice testbenches, one per figure group: the whole converter (`adc.sp`, and `adc_triggered.sp` with the standby and triggered conversions, which share the circuit in `adc_circuit.inc` and the figures in `adc_figures.inc`), the model's block decks (`model_*.sp`), the logic bench (`logic_bench.sv`) and the reset test (`logic_reset.sv`) |
 | `acabridge/` | the measurements that turn bench records, the extracted netlist and the flow's reports into figures (`post.py`, `measure.py`, `parasitics.py`, `flow_report.py`), the model's block runs and benches (`blocks.py`, `model.py`), its FFT (`spectrum.py`) and linearity (`linearity.py`), and the logic bench's runner (`logic_bench.py`) |
 | `scripts/` | `tables.py` builds the gm/ID, delay and switch-resistance tables in `tables/` from ngspice sweeps, and `datasheet_plots.py` draws the datasheet's curves |
 | `signoff/` | the sign-off configurations (`acabridge.toml` for the converter, `cdac.toml` for the drawn array, `crossings.toml` for the passive crossings), the files that `acabridge.toml` includes (`common/circuit.toml` with the cells and benches that the converter's two configurations share, `common/model.toml` and `common/logic.toml`), the copy of the locked limits, and the open items |
