@@ -13,7 +13,6 @@ REPORT = (CASES / "flow_report.txt").read_text()
 ROUTE = (CASES / "flow_route.log").read_text()
 POWER = (CASES / "flow_power.txt").read_text()
 BENCH = (CASES / "flow_gate_level.log").read_text()
-ACTIVITY = CASES / "flow_activity.vcd"
 
 # figures of the excerpt, a report of the routed logic read by hand
 SETUP = 0.0
@@ -388,8 +387,58 @@ def changes(lines):
     return counts, last
 
 
+# A value-change dump of three signals over 30 ns, written for the window tests. It is kept here
+# rather than as a file, and written out where a test needs a path.
+ACTIVITY_TEXT = """$date
+	written for the window tests
+$end
+$timescale
+	1ps
+$end
+$scope module logic_bench $end
+$scope module logic_core $end
+$var wire 1 ! clk $end
+$var wire 8 " data [7:0] $end
+$var wire 1 # valid $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+$end
+#1000
+$dumpvars
+0!
+b00000000 "
+0#
+$end
+#5000
+1!
+#10000
+0!
+1#
+b10110010 "
+#15000
+1!
+#20000
+0!
+0#
+#25000
+1!
+#30000
+0!
+"""
+
+
+@pytest.fixture
+def activity(tmp_path):
+    path = tmp_path / "activity.vcd"
+    path.write_text(ACTIVITY_TEXT)
+    return path
+
+
 def test_window_starts_at_zero_with_the_values_as_they_stood():
-    lines = flow_report.cut_activity(ACTIVITY.read_text().splitlines(keepends=True), 5.0, 20.0)
+    lines = flow_report.cut_activity(ACTIVITY_TEXT.splitlines(keepends=True), 5.0, 20.0)
     text = "".join(lines)
     assert "#0\n$dumpvars\n1!\nb00000000 \"\n0#\n$end\n" in text
     counts, last = changes(lines)
@@ -398,7 +447,7 @@ def test_window_starts_at_zero_with_the_values_as_they_stood():
 
 
 def test_window_at_the_end_of_the_activity():
-    lines = flow_report.cut_activity(ACTIVITY.read_text().splitlines(keepends=True), 20.0, 30.0)
+    lines = flow_report.cut_activity(ACTIVITY_TEXT.splitlines(keepends=True), 20.0, 30.0)
     assert "$dumpvars\n0!\nb10110010 \"\n0#\n$end\n" in "".join(lines)
     counts, last = changes(lines)
     assert counts == {"!": 2}
@@ -406,7 +455,7 @@ def test_window_at_the_end_of_the_activity():
 
 
 def test_window_in_a_nanosecond_timescale():
-    text = ACTIVITY.read_text().replace("1ps", "1ns")
+    text = ACTIVITY_TEXT.replace("1ps", "1ns")
     lines = flow_report.cut_activity(text.splitlines(keepends=True), 5000.0, 20000.0)
     counts, last = changes(lines)
     assert counts == {"!": 3, "#": 2, '"': 1}
@@ -416,7 +465,7 @@ def test_window_in_a_nanosecond_timescale():
 @pytest.mark.parametrize("start, end", [(5.0, 31.0), (0.5, 20.0)])
 def test_window_outside_the_activity_fails(start, end):
     with pytest.raises(flow_report.ReportError, match="does not cover"):
-        flow_report.cut_activity(ACTIVITY.read_text().splitlines(keepends=True), start, end)
+        flow_report.cut_activity(ACTIVITY_TEXT.splitlines(keepends=True), start, end)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -427,23 +476,23 @@ def test_window_outside_the_activity_fails(start, end):
     ("$enddefinitions $end\n", "", "end of definitions"),
 ])
 def test_garbled_activity_fails(old, new, message):
-    text = ACTIVITY.read_text().replace(old, new, 1)
+    text = ACTIVITY_TEXT.replace(old, new, 1)
     with pytest.raises(flow_report.ReportError, match=message):
         flow_report.cut_activity(text.splitlines(keepends=True), 5.0, 20.0)
 
 
-def test_windows_from_the_bench_log(tmp_path):
-    flow_report.write_windows(CASES / "flow_gate_level.log", ACTIVITY, tmp_path)
+def test_windows_from_the_bench_log(tmp_path, activity):
+    flow_report.write_windows(CASES / "flow_gate_level.log", activity, tmp_path)
     for name, length in (("continuous", 15000), ("standby", 10000)):
         _, last = changes((tmp_path / f"{name}.vcd").read_text().splitlines(keepends=True))
         assert last == length
 
 
-def test_bench_log_without_a_window_fails(tmp_path):
+def test_bench_log_without_a_window_fails(tmp_path, activity):
     log = tmp_path / "bench.log"
     log.write_text(BENCH.replace("power window standby 20.000 30.000\n", ""))
     with pytest.raises(flow_report.ReportError, match="standby"):
-        flow_report.write_windows(log, ACTIVITY, tmp_path / "windows")
+        flow_report.write_windows(log, activity, tmp_path / "windows")
     log.write_text(BENCH.replace("20.000 30.000", "20.000 3O.000"))
     with pytest.raises(logic_bench.BenchError):
-        flow_report.write_windows(log, ACTIVITY, tmp_path / "windows")
+        flow_report.write_windows(log, activity, tmp_path / "windows")
