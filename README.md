@@ -22,7 +22,10 @@ capacitor array is drawn, and every bench simulates its extracted netlist.
 ## Results
 
 Every figure below comes from one `.ci/run` of commit b7507e9 on a clean clone, which ran `signoff run`
-on the three configurations in `signoff/`. The CDAC array is its extracted layout (Magic, capacitance
+on the three configurations in `signoff/`. A second clean-clone run, of commit e025381 (the reset
+test's bench command, the datasheet's plot script and documents since), gave the same figures, and its
+verdicts were `SIGNOFF PASS` for `cdac` and `crossings` and `SIGNOFF OPEN` for `acabridge`, whose one
+open item is the 100 uW goal on the logic's power (below). The CDAC array is its extracted layout (Magic, capacitance
 only) in every bench, and every other block is its schematic, with junction areas and estimated wire
 loads. The SNDR comes from the behavioural model, with its parameters from block runs at the same
 corner. The worst value over the locked corners is given, with the corner that gave it: typical is
@@ -123,7 +126,8 @@ standby and the triggered conversions) about 14 minutes. CI runs twelve whole-ci
 `adc_extracted`, `model_agreement` and the routed-logic rows). The model bench takes about 2.5 minutes
 at each corner, and the logic flow with its gate-level run and power read-back about 3.5 minutes. The
 whole CI run (`.ci/run` on a clean clone with an empty HOME, set-up included) took 34 minutes on 8
-cores with nothing else on the machine, of which `make test` took 2042 s.
+cores with nothing else on the machine, of which `make test` took 2042 s, and the second one, of
+commit e025381, 39 minutes (`make test` 2337 s), with the sixth planted fault in it.
 
 ## Common mode
 
