@@ -297,7 +297,7 @@ Other targets:
 | `layout/` | `cdac.py`, the gdstk script of the array, and `plot.py`, which draws its picture |
 | `rtl/sar_logic.sv` | the SAR logic, and `sar_logic_cosim.sv`, its d_cosim wrapper |
 | `model/` | the real-number model of the analog half (`acabridge_model.sv`), its conversion testbench with the SAR logic (`convert_tb.sv`) and the wiring that it shares with the logic bench (`converter.svh`) |
-| `flow/` | the OpenROAD flow of the SAR logic: `run.sh` (the flow, the logic bench on the routed netlist and the power read-back), its settings (`config.mk` and its Tcl hooks), the SDC with the check within each driver (`driver_pairs.sdc`), and the Tcl that reads the timing (`report.tcl`) and the power (`power.tcl`) back |
+| `flow/` | the OpenROAD flow of the SAR logic: `run.sh` (the flow, the logic bench on the routed netlist and the power read-back), its settings (`config.mk` and its Tcl hooks), the SDC with the check within each driver (`driver_pairs.sdc`), and the Tcl that loads the routed logic (`routed.tcl`) and reads its timing (`report.tcl`) and power (`power.tcl`) back |
 | `benches/` | ngspice testbenches, one per figure group: the whole converter (`adc.sp`, and `adc_triggered.sp` with the standby and triggered conversions, which share the circuit in `adc_circuit.inc` and the figures in `adc_figures.inc`), the model's block decks (`model_*.sp`), the logic bench (`logic_bench.sv`) and the reset test (`logic_reset.sv`) |
 | `acabridge/` | the measurements that turn bench records, the extracted netlist and the flow's reports into figures (`post.py`, `measure.py`, `parasitics.py`, `flow_report.py`), the model's block runs and benches (`blocks.py`, `model.py`), its FFT (`spectrum.py`) and linearity (`linearity.py`), and the logic bench's runner (`logic_bench.py`) |
 | `scripts/` | `tables.py` builds the gm/ID, delay and switch-resistance tables in `tables/` from ngspice sweeps, and `datasheet_plots.py` draws the datasheet's curves |
